@@ -1,4 +1,3 @@
-# osslinkcells: one target per step (architecture, section 7).
 PYTHON ?= python3
 CONFIGS := primitives cells bpsk_demod
 
@@ -16,10 +15,8 @@ install:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# The hand analysis (architecture, section 2): device parameters fitted to DC
-# runs of the kit's models (design/device_fit.csv), then the pick of scheme and
-# sizes (design/sizing.toml) and its report (docs/analysis.md). A fault's build
-# never runs this step: it would overwrite a planted size (architecture, section 4).
+# Hand analysis: fit, then pick. A fault's build never runs this step: it
+# would overwrite a planted size.
 fit: install
 	$(PYTHON) -m osslinkcells.analysis.fit
 
@@ -36,13 +33,11 @@ gds:
 	$(PYTHON) -m osslinkcells.build gds
 	$(PYTHON) -m osslinkcells.build primitives
 
-# The ring check (architecture, section 5; design review R12): every declared
-# ring beside its GDS; no rings file at all is a failure, not a pass.
+# Ring check. No rings file at all is a failure, not a pass.
 check-rings:
 	$(PYTHON) -m osslinkcells.checks.rings $(foreach r,$(wildcard build/gds/*.rings.json),$(r:.rings.json=.gds) $(r))
 
-# The centroid check (architecture, section 5): C1's and C2's units by their
-# top-plate nets, centroids within 5 nm, on both arrays the library builds.
+# Centroid check, both arrays.
 check-centroid:
 	$(PYTHON) -m osslinkcells.checks.centroid build/gds/cap_array.gds c1 c2
 	$(PYTHON) -m osslinkcells.checks.centroid build/gds/cap_array_c2_half.gds c1 c2
@@ -54,9 +49,8 @@ signoff: netlists gds
 test: install
 	$(PYTHON) -m pytest -q tests
 
-# For now: build the cells and print each configuration's verdict. It grows
-# into the demodulator's link bench on the schematic (architecture, section 7).
-demo: netlists gds
+# Each configuration's verdict, until the block's link bench exists.
+demo: install netlists gds
 	@for c in $(CONFIGS); do printf '%s: ' $$c; signoff run signoff/$$c.toml | tail -n 1; done
 
 clean:

@@ -1,4 +1,4 @@
-"""docs/analysis.md from the sizing's pick: the chosen scheme and why, tables
+"""doc/analysis.md from the sizing's pick: the chosen scheme and why, tables
 per corner, and a plain statement per row of the specification of whether the
 analysis predicts it met (architecture, section 2). Written by
 `python3 -m osslinkcells.analysis.sizing`; the file's first line says so."""

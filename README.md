@@ -19,7 +19,7 @@ first. Other steps: `make netlists` (build/netlist/*.spice from the Jinja2
 templates and design/sizing.toml), `make gds` (build/gds/*.gds from the
 klayout.db generators and the same sizes), `make signoff` (every configuration
 whole), `make check-rings` (every declared guard ring closed and contacted), `make check-centroid` (C1's and C2's centroids within 5 nm), `make analysis` (the hand analysis: device fit from ngspice DC runs of the
-kit's models, then design/sizing.toml and docs/analysis.md; about 3.5 minutes).
+kit's models, then design/sizing.toml and doc/analysis.md; about 3.5 minutes).
 
 ## Sign-off
 
@@ -33,8 +33,8 @@ which is the one list of what is not met or not built yet.
 
 | configuration | holds | verdict now |
 |---|---|---|
-| signoff/primitives.toml | nfet_01v8_lvt, pfet_01v8_lvt (each in its guard ring), nfet_03v3_nvt, cap_mim_m3_1 at three sizes each; the current mirrors, matched pairs and the C1/C2 common-centroid arrays; one abutment sweep cell per primitive; the ring_broken_corner and cap_units_swapped faults | see docs/runs.md |
-| signoff/cells.toml | inv, clinv: DRC, LVS, extraction, trip voltages, V_M, recovery, delays at eleven corners | see docs/runs.md |
+| signoff/primitives.toml | nfet_01v8_lvt, pfet_01v8_lvt (each in its guard ring), nfet_03v3_nvt, cap_mim_m3_1 at three sizes each; the current mirrors, matched pairs and the C1/C2 common-centroid arrays; one abutment sweep cell per primitive; the ring_broken_corner and cap_units_swapped faults | see doc/runs.md |
+| signoff/cells.toml | inv, clinv: DRC, LVS, extraction, trip voltages, V_M, recovery, delays at eleven corners | see doc/runs.md |
 | signoff/bpsk_demod.toml | the block against the locked specification (signoff/bpsk_demod.limits.toml) | open: the block is not built |
 
 `make lock` refreshes the committed copy of the locked specification.
@@ -52,6 +52,6 @@ which is the one list of what is not met or not built yet.
     benches/        ngspice decks (benches/README.md)
     signoff/        configurations, the locked limits copy, pending
     tests/          pytest; tests/cases holds inputs the project writes, tests/faults the planted bugs
-    docs/           analysis.md (generated), review.md, design-notes.md, runs.md
+    doc/           analysis.md (generated), review.md, design-notes.md, runs.md
 
 CI: `.ci/run`.
