@@ -1,15 +1,3 @@
-"""After each run of benches/link.sp: read link.txt from the run folder
-($SIGNOFF_DIR), count the bit errors with osslinkcells.protocol.count_errors
-and find the decision margin, and print `bit_errors = N` and `margin_mv = X`.
-
-    margin = min(V_M - peak of every normal half-cycle,
-                 peak of every stretched half-cycle - V_M)        (architecture, section 2)
-
-on both ramps over the 64-bit pattern, V_M being the trip voltage of that very
-clinv in that very run: out_1 (out_2) when j_1 (j_2) crosses vdd/2 falling.
-A record that cannot be read, or a clinv that never trips, prints nothing for
-the figure it voids (a void run fails its row; it never prints a default).
-"""
 from __future__ import annotations
 
 import os
@@ -88,7 +76,7 @@ def margin_mv(rec: dict, t_per: float, vdd: float, start: float, stop: float) ->
     return worst * 1e3
 
 
-def bit_errors(rec: dict, bits: list[int], preamble: int, t_per: float, vdd: float) -> int:
+def bit_errors(rec: dict, bits: list[int], t_per: float, vdd: float) -> int:
     """protocol.count_errors on the record: data sampled once a bit, ph_tr's falls by period."""
     t, half = rec["time"], vdd / 2
     falls = crossings(t, rec["ph_tr"], half, True) / t_per
@@ -99,19 +87,28 @@ def bit_errors(rec: dict, bits: list[int], preamble: int, t_per: float, vdd: flo
         if at > t[-1]:
             raise PostError(f"the run ends at {t[-1]:.3g} s, before bit {k}'s sample at {at:.3g} s")
         samples.append(1 if np.interp(at, t, rec["data"]) > half else 0)
-    return protocol.count_errors(bits, samples, falls, judged_from=preamble)
+    return protocol.count_errors(bits, samples, falls)
+
+
+def sent_bits(path: Path = STIMULUS) -> list[int]:
+    """The stimulus's bits; its preamble must be the one protocol.py leaves unjudged."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import stimulus
+    bits, preamble = stimulus.read_bits(path)
+    if preamble != protocol.PREAMBLE_PERIODS:
+        raise PostError(f"{path}: a preamble of {preamble} periods, where the bit counter "
+                        f"leaves {protocol.PREAMBLE_PERIODS} unjudged")
+    return bits
 
 
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.0"))
     t_per = float(os.environ.get("LINK_TPER", "62.5e-9"))
-    sys.path.insert(0, str(ROOT / "benches"))
-    import stimulus
-    bits, preamble = stimulus.read_bits(STIMULUS)
+    bits = sent_bits()
     rec = read(folder / "link.txt")
-    print(f"bit_errors = {bit_errors(rec, bits, preamble, t_per, vdd)}")
-    start, stop = preamble * t_per, len(bits) * t_per
+    print(f"bit_errors = {bit_errors(rec, bits, t_per, vdd)}")
+    start, stop = protocol.PREAMBLE_PERIODS * t_per, len(bits) * t_per
     try:
         print(f"margin_mv = {margin_mv(rec, t_per, vdd, start, stop):.3f}")
     except PostError as error:

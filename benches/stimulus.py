@@ -1,17 +1,3 @@
-"""The BPSK stimulus (architecture, section 6): a fixed-seed 64-bit PRBS pattern
-after a preamble, one bit per carrier period, the phase flipping only at whole
-periods, written as an ngspice include whose times are multiples of the carrier
-period parameter tper, so one file serves every carrier frequency
-(`alterparam tper=...` then `reset`) and every amplitude (`amp`).
-
-    python3 benches/stimulus.py [--out tests/cases/bpsk_prbs64.spice] [--seed 0x5d]
-
-The include holds the phase as a PWL source (ph: 0 for bit 1, 1 for bit 0, after
-protocol.phases) and the carrier as a behavioural source into vin,
-amp * sin(2 pi time / tper) * (1 - 2 v(ph)): a flip lands where the sine is at
-zero, so the waveform stays continuous. The bits are written in a comment line
-`* bits: ...` that the benches' bit counter reads back.
-"""
 from __future__ import annotations
 
 import argparse
@@ -24,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 from osslinkcells import protocol  # noqa: E402
 
 OUT = ROOT / "tests" / "cases" / "bpsk_prbs64.spice"
-PREAMBLE = [1, 0] * 8          # 16 bits of flips every period: the ramps, the servo and ph_tr run from the start
+# a flip every period, so the ramps and ph_tr run from the start
+PREAMBLE = [(k + 1) % 2 for k in range(protocol.PREAMBLE_PERIODS)]
 PATTERN_BITS = 64
 SEED = 0x5D                    # PRBS-7 start state, fixed
 T_EDGE = "10p"                 # the phase PWL's step, far shorter than a carrier period
@@ -82,7 +69,7 @@ def read_bits(path: Path) -> tuple[list[int], int]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Write the PRBS BPSK stimulus as an ngspice include.")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--seed", type=lambda s: int(s, 0), default=SEED)
     args = parser.parse_args(argv)

@@ -1,29 +1,3 @@
-"""Senses, bit mapping and latency of the BPSK link, defined once
-(architecture, section 2, senses and edges; design review, R2). The stimulus
-writer, the ramp model, the benches' bit counter and the behavioural model
-all read them from here.
-
-The carrier: one bit per carrier period T; bit 1 is phase 0 (the period starts
-with its positive half), bit 0 is phase pi. A change of bit flips the phase at
-the period boundary, where the carrier crosses zero, so the last half of the
-old period and the first half of the new one have the same sign and merge into
-one stretched half of length T, from the middle of the old bit's period to the
-middle of the new bit's. It has the sign of the new bit's first half: positive
-for a new bit 1, negative for a new bit 0.
-
-The quantizer: the Schmitt inverts (bpsk is high while sin is low), so bpsk_b,
-after the inverter, is in phase with sin. The capacitor charged while bpsk is
-high is C1 (out_1); C2 (out_2) while bpsk is low.
-
-The decision: ph_tr idles high and falls t_M into a stretched half; the DFF
-samples bpsk_b on that falling edge, so data = the level of bpsk_b during the
-stretched half = the new bit. data changes only on bit changes.
-
-Latency: the new bit's data is captured t_M - T/2 + t_d into its period (before
-the middle of the next: t_M < (1 - delta) T - t_d), so data sampled at
-SAMPLE_AT of bit k's period is bit k (LATENCY_BITS = 0). Before the first bit change after
-the preamble the DFF's state is not judged (design review, R7).
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -34,6 +8,7 @@ DFF_EDGE = "fall"             # the DFF samples bpsk_b on ph_tr's falling edge
 BIT_ONE_PHASE = 0.0           # bit 1 is phase 0: its period starts with the positive half
 LATENCY_BITS = 0              # data sampled in bit k's period is bit k
 SAMPLE_AT = 0.95              # fraction of a period at which data is sampled
+PREAMBLE_PERIODS = 16         # periods at a run's start that are never judged
 
 
 class ProtocolError(ValueError):
@@ -115,27 +90,27 @@ def sample(decisions: Decisions, n_bits: int, first: int = 0) -> list[int | None
     return out[first:] if first else out
 
 
-def count_errors(bits, data_samples, ph_tr_falls, judged_from: int | None = None) -> int:
-    """Bit errors of one run (benches/README.md, bit counting; second review, case 1):
+def count_errors(bits, data_samples, ph_tr_falls) -> int:
+    """Bit errors of one run, judged from period PREAMBLE_PERIODS on:
     1. each judged bit whose sampled data differs from the sent bit;
-    2. each ph_tr fall in a period that starts with no phase flip;
-    3. each phase flip whose period holds other than exactly one ph_tr fall.
-    Bits are judged from the first flip on (the DFF's state before it is not
-    judged, R7) unless judged_from says otherwise. A sample of None in a judged
-    bit is an error; a record shorter than the pattern is refused."""
+    2. each ph_tr fall in a judged period that starts with no phase flip;
+    3. each judged phase flip whose period holds other than exactly one ph_tr fall.
+    Data is judged from the first flip in the judged periods: the DFF's state
+    before it is not judged. A sample of None in a judged bit is an error."""
     b = _bits(bits)
     samples = list(data_samples)
     if len(samples) != len(b):
         raise ProtocolError(f"{len(samples)} data samples for {len(b)} bits")
-    flip_set = set(flips(b))
-    if judged_from is None:
-        judged_from = min(flip_set) if flip_set else len(b)
-    errors = sum(1 for k in range(judged_from, len(b)) if samples[k] != b[k])
     per_period: dict[int, int] = {}
     for t in ph_tr_falls:
         if not 0 <= t < len(b):
             raise ProtocolError(f"a ph_tr fall at {t} periods lies outside the pattern of {len(b)} bits")
         per_period[int(t)] = per_period.get(int(t), 0) + 1
-    errors += sum(n for k, n in per_period.items() if k not in flip_set)
-    errors += sum(1 for k in flip_set if per_period.get(k, 0) != 1)
+    judged_flips = [k for k in flips(b) if k >= PREAMBLE_PERIODS]
+    if not judged_flips:
+        raise ProtocolError(f"the pattern of {len(b)} bits holds no phase flip after its "
+                            f"{PREAMBLE_PERIODS} preamble periods: nothing to judge")
+    errors = sum(1 for k in range(judged_flips[0], len(b)) if samples[k] != b[k])
+    errors += sum(n for k, n in per_period.items() if k >= PREAMBLE_PERIODS and k not in judged_flips)
+    errors += sum(1 for k in judged_flips if per_period.get(k, 0) != 1)
     return errors

@@ -1,6 +1,3 @@
-"""benches/link_post.py on a synthetic record made from protocol.decide (a
-behavioural stand-in of the block): bit errors and the decision margin
-against a hand calculation."""
 from __future__ import annotations
 
 import importlib.util
@@ -17,8 +14,8 @@ post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
 
 T = 62.5e-9
-BITS = [1, 0] * 4 + [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1] * 2
-PRE = 8
+PRE = protocol.PREAMBLE_PERIODS
+BITS = [(k + 1) % 2 for k in range(PRE)] + [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1] * 2
 
 
 def synthetic(bits, t_m=0.71, v_m=0.5, step=0.002):
@@ -50,7 +47,7 @@ def synthetic(bits, t_m=0.71, v_m=0.5, step=0.002):
 
 
 def test_a_correct_record_counts_no_error():
-    assert post.bit_errors(synthetic(BITS), BITS, PRE, T, 1.0) == 0
+    assert post.bit_errors(synthetic(BITS), BITS, T, 1.0) == 0
 
 
 def test_margin_by_hand():
@@ -74,7 +71,7 @@ def test_one_flipped_data_bit_is_one_error():
     k = len(BITS) - 2
     t = rec["time"] / T
     rec["data"][(t >= k + 0.9) & (t < k + 1.0)] = 1 - rec["data"][(t >= k + 0.9) & (t < k + 1.0)]
-    assert post.bit_errors(rec, BITS, PRE, T, 1.0) == 1
+    assert post.bit_errors(rec, BITS, T, 1.0) == 1
 
 
 def test_a_clinv_that_never_trips_voids_the_margin():
@@ -97,4 +94,20 @@ def test_a_short_run_fails():
     cut = rec["time"] < 10 * T
     short = {k: v[cut] for k, v in rec.items()}
     with pytest.raises(post.PostError, match="ends"):
-        post.bit_errors(short, BITS, PRE, T, 1.0)
+        post.bit_errors(short, BITS, T, 1.0)
+
+
+def test_the_committed_stimulus_has_the_unjudged_preamble():
+    bits = post.sent_bits()
+    assert len(bits) == PRE + 64
+
+
+def test_a_stimulus_of_another_preamble_fails(tmp_path):
+    path = tmp_path / "stimulus.spice"
+    for preamble in (PRE - 1, PRE + 1):
+        path.write_text(f"* bits: {' '.join(str(b) for b in BITS)}\n* preamble: {preamble}\n")
+        with pytest.raises(post.PostError, match="unjudged"):
+            post.sent_bits(path)
+    path.write_text("* preamble: 16\n")
+    with pytest.raises(protocol.ProtocolError):
+        post.sent_bits(path)

@@ -1,5 +1,3 @@
-"""protocol.py's senses and the bit counter on a behavioural stand-in of the
-block (design review, R2 and R9; second review of the plan, case 1)."""
 from __future__ import annotations
 
 import random
@@ -8,7 +6,10 @@ import pytest
 
 from osslinkcells import protocol as p
 
-PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1] * 4   # 64 bits, back-to-back flips and runs
+PREAMBLE = [(k + 1) % 2 for k in range(p.PREAMBLE_PERIODS)]
+BODY = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1] * 4      # back-to-back flips and runs
+PATTERN = PREAMBLE + BODY
+FIRST = p.PREAMBLE_PERIODS                                       # first judged period
 
 
 def run(bits, t_m, delta=0.0):
@@ -36,24 +37,63 @@ def test_a_correct_block_makes_no_error():
     assert len(falls) == len(p.flips(PATTERN))
 
 
-def test_case_1_tripping_every_half_is_counted():
+def test_a_fall_in_the_preamble_is_not_counted():
+    # period 0 holds no flip; period FIRST - 1 gets a second fall
+    samples, falls = run(PATTERN, t_m=0.71)
+    assert 0 not in p.flips(PATTERN) and FIRST - 1 in p.flips(PATTERN)
+    assert p.count_errors(PATTERN, samples, falls + [0.3]) == 0
+    assert p.count_errors(PATTERN, samples, falls + [FIRST - 0.05]) == 0
+    assert p.count_errors(PATTERN, samples, [t for t in falls if t >= FIRST]) == 0
+
+
+def test_a_fall_in_the_first_judged_period_is_counted():
+    bits = PREAMBLE + [PREAMBLE[-1]] + BODY[1:]          # no flip at the first judged period
+    assert FIRST not in p.flips(bits)
+    samples, falls = run(bits, t_m=0.71)
+    assert p.count_errors(bits, samples, falls) == 0
+    assert p.count_errors(bits, samples, falls + [FIRST + 0.05]) == 1
+
+
+def test_data_before_the_first_judged_flip_is_not_judged():
+    bits = PREAMBLE + [PREAMBLE[-1]] * 3 + BODY[3:]
+    samples, falls = run(bits, t_m=0.71)
+    first = judged_flips(bits)[0]
+    wrong = list(samples)
+    for k in range(first):
+        wrong[k] = None
+    assert p.count_errors(bits, wrong, falls) == 0
+    wrong[first] = 1 - bits[first]
+    assert p.count_errors(bits, wrong, falls) == 1
+
+
+def test_no_judged_flip_is_refused():
+    bits = PREAMBLE + [PREAMBLE[-1]] * 8
+    with pytest.raises(p.ProtocolError, match="nothing to judge"):
+        p.count_errors(bits, list(bits), [])
+
+
+def test_tripping_every_half_is_counted():
     # t_M = 33 ns at 11 MHz is 0.363 periods: every half trips.
     samples, falls = run(PATTERN, t_m=0.363)
     assert p.count_errors(PATTERN, samples, falls) > 0
-    # even with every sample right, the spurious falls count (case 1)
+    # even with every sample right, the spurious falls count
     assert p.count_errors(PATTERN, list(PATTERN), falls) > 0
+
+
+def judged_flips(bits):
+    return [k for k in p.flips(bits) if k >= FIRST]
 
 
 def test_a_flip_with_no_fall_is_an_error():
     samples, falls = run(PATTERN, t_m=0.71)
-    first = p.flips(PATTERN)[0]
+    first = judged_flips(PATTERN)[0]
     kept = [t for t in falls if int(t) != first]
     assert p.count_errors(PATTERN, samples, kept) == 1
 
 
 def test_a_flip_with_two_falls_is_an_error():
     samples, falls = run(PATTERN, t_m=0.71)
-    first = p.flips(PATTERN)[0]
+    first = judged_flips(PATTERN)[0]
     assert p.count_errors(PATTERN, samples, falls + [first + 0.9]) == 1
 
 
@@ -71,10 +111,10 @@ def test_latency_off_by_one_is_seen():
 
 
 def test_no_trip_at_all_freezes_data():
-    # t_M past the stretched half: nothing trips (second review, case 2's symptom)
+    # t_M past the stretched half: nothing trips
     samples, falls = run(PATTERN, t_m=1.2)
     assert falls == []
-    assert p.count_errors(PATTERN, samples, falls) >= len(p.flips(PATTERN))
+    assert p.count_errors(PATTERN, samples, falls) >= len(judged_flips(PATTERN))
 
 
 def test_window_edges_by_hand():
@@ -93,7 +133,7 @@ def test_duty_error_narrows_the_window():
 def test_random_patterns_fixed_seed():
     rng = random.Random(7)
     for _ in range(20):
-        bits = [rng.randint(0, 1) for _ in range(64)]
+        bits = PREAMBLE + [rng.randint(0, 1) for _ in range(64)]
         samples, falls = run(bits, t_m=0.75)
         assert p.count_errors(bits, samples, falls) == 0
 
@@ -106,12 +146,14 @@ def test_garbled_patterns_refused(bits):
 
 def test_short_record_refused():
     with pytest.raises(p.ProtocolError, match="samples"):
-        p.count_errors([1, 0, 1], [1, 0], [])
+        p.count_errors(PATTERN, PATTERN[:-1], [])
 
 
 def test_fall_outside_the_pattern_refused():
     with pytest.raises(p.ProtocolError, match="outside"):
-        p.count_errors([1, 0], [1, 0], [5.0])
+        p.count_errors(PATTERN, PATTERN, [len(PATTERN) + 0.5])
+    with pytest.raises(p.ProtocolError, match="outside"):
+        p.count_errors(PATTERN, PATTERN, [-0.5])
 
 
 def test_t_m_must_be_positive():

@@ -18,11 +18,22 @@ configuration that names the bench. Every run uses one thread
 Both decks read the sizes as parameters from build/netlist/sizing.spice
 (`make netlists`), so a bench's bias device follows the sizing.
 
-## The block's benches (not built yet)
+## The block's benches
 
 `link`, `range` and `amplitude` of signoff/bpsk_demod.toml, as planned in
-"osslinkcells: architecture", section 6, with this rule added by the second
-review of the plan (case 1).
+"osslinkcells: architecture", section 6. Only `link` is written; it waits for
+the block.
+
+### Stimulus
+
+benches/stimulus.py writes tests/cases/bpsk_prbs64.spice: a preamble of
+PREAMBLE_PERIODS carrier periods (osslinkcells/protocol.py) with a flip every
+period, then a PRBS-7 of 64 bits (seed 0x5d), one bit per carrier period, the
+phase flipping only at whole periods. Times are multiples of the parameter
+`tper` and the amplitude is the parameter `amp`, so one file serves every
+frequency and amplitude (`alterparam`, then `reset`). The include carries its
+bits and its preamble length as comment lines, which the post script reads
+back.
 
 ### Bit counting
 
@@ -32,15 +43,37 @@ trips on every half-cycle: at t_M = 33 ns and 11 MHz, data is right from
 0.75T = 68 ns counts no error although ph_tr strobes twice a period. So each
 of link, range and amplitude counts as bit errors, added together:
 
-1. every bit whose data, sampled at protocol.py's fixed latency, differs from
-   the sent bit;
-2. every ph_tr fall in a carrier period that holds no phase flip;
-3. every phase flip whose stretched half holds other than exactly one ph_tr
-   fall.
+1. every judged bit whose data, sampled at protocol.py's fixed latency,
+   differs from the sent bit;
+2. every ph_tr fall in a judged carrier period that holds no phase flip;
+3. every judged phase flip whose stretched half holds other than exactly one
+   ph_tr fall.
 
-The counter is osslinkcells.protocol.count_errors, with the senses and the
-sampling point of protocol.py; tests/test_protocol.py holds it on a behavioural
-stand-in of the block (protocol.decide) with these cases among those of design
-review R9: a trip on every half-cycle with data right at the sampling point
-(counts errors), a flip with no ph_tr fall, a flip with two, one flipped bit, a
-latency off by one, and the window's edges at delta = 0.
+Judged periods start at PREAMBLE_PERIODS, a constant of protocol.py, never at
+a point chosen per run: the first half-cycle of a run is set by the Schmitt's
+initial state, and a ph_tr fall there is no error of the block. Data is judged
+from the first flip in the judged periods, since the DFF's state before it is
+not defined. A stimulus whose preamble differs from PREAMBLE_PERIODS is
+refused. PREAMBLE_PERIODS is the stimulus's preamble today; it becomes the
+settled point that the reference's power-up bench shows, once that bench
+exists.
+
+The counter is osslinkcells.protocol.count_errors; tests/test_protocol.py
+holds it on a behavioural stand-in of the block (protocol.decide): a trip on
+every half-cycle with data right at the sampling point (counts errors), a flip
+with no ph_tr fall, a flip with two, one flipped bit, a latency off by one,
+the window's edges at delta = 0, a fall in the preamble (not counted) and one
+in the first judged period (counted).
+
+### Decision margin
+
+benches/link_post.py reads the run's record (link.txt) and prints
+`bit_errors` and `margin_mv`:
+
+    margin = min(V_M - peak of every normal half-cycle,
+                 peak of every stretched half-cycle - V_M)
+
+on both ramps over the judged periods, V_M being the trip level of that very
+clinv in that very run: out_1 (out_2) when j_1 (j_2) crosses vdd/2 falling.
+A record that cannot be read, or a clinv that never trips, prints nothing for
+the figure it voids: a void run fails its row, and never prints a default.
