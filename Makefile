@@ -21,7 +21,7 @@ fit: install
 	$(PYTHON) -m osslinkcells.analysis.fit
 
 analysis: fit
-	$(PYTHON) -m osslinkcells.analysis.sizing
+	$(PYTHON) -m osslinkcells.analysis.pick
 
 # netlists and gds run the package from this folder (python3 -m from the root),
 # never installing it: a fault's build runs them in a copy of the project.

@@ -1,22 +1,14 @@
-"""Build step commands: `python3 -m osslinkcells.build netlists|gds [CELL ...]` and
-`python3 -m osslinkcells.build primitives`.
-
-Netlists go to build/netlist/CELL.spice (and the sizes to build/netlist/sizing.spice),
-layouts to build/gds/CELL.gds; both read design/sizing.toml. `primitives` writes
-every primitive sign-off cell (GDS, schematic, declared rings) and renders the
-primitive benches into build/benches (osslinkcells.primitives.library).
-"""
 from __future__ import annotations
 
 import sys
 from pathlib import Path
 
-from . import sizing
 from .cells import CELLS
 from .layout import new_layout, write_gds
 from .netlist import render
+from .sizes import ROOT, load
 
-BUILD = sizing.ROOT / "build"
+BUILD = ROOT / "build"
 
 
 def netlists(names: list[str], sizes: dict, out: Path = BUILD / "netlist") -> list[Path]:
@@ -45,7 +37,7 @@ def main(argv: list[str]) -> int:
     if argv and argv[0] == "primitives" and len(argv) == 1:
         from .primitives import library
         for path in library.build(BUILD / "gds", BUILD / "netlist", BUILD / "benches"):
-            print(f"wrote {path.relative_to(sizing.ROOT)}")
+            print(f"wrote {path.relative_to(ROOT)}")
         return 0
     if not argv or argv[0] not in ("netlists", "gds"):
         print("usage: python3 -m osslinkcells.build netlists|gds [CELL ...] | primitives", file=sys.stderr)
@@ -55,9 +47,9 @@ def main(argv: list[str]) -> int:
     if unknown:
         print(f"unknown cell(s): {', '.join(unknown)}; cells are {', '.join(CELLS)}", file=sys.stderr)
         return 2
-    sizes = sizing.load()
+    sizes = load()
     for path in (netlists if argv[0] == "netlists" else gds)(names, sizes):
-        print(f"wrote {path.relative_to(sizing.ROOT)}")
+        print(f"wrote {path.relative_to(ROOT)}")
     return 0
 
 

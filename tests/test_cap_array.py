@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from osslinkcells import sizing
+from osslinkcells import sizes as sizing
 from osslinkcells.composites import cap_array as ca
 from osslinkcells.composites.cap_array import DUMMY, ArraySize
 from osslinkcells.layout import LayoutError, new_layout, write_gds

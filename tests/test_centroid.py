@@ -1,6 +1,3 @@
-"""The centroid check (architecture, section 5) on arrays drawn here by
-osslinkcells.composites.cap_array, and on copies edited with klayout.db: a
-unit's capm moved, a dummy's landing removed, labels added."""
 from __future__ import annotations
 
 import klayout.db as db

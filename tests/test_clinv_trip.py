@@ -1,14 +1,10 @@
-"""The hand analysis's V_M (osslinkcells.analysis.bias.clinv_trip, fitted EKV
-devices) against a second simulation: a DC sweep of the rendered clinv
-schematic in ngspice at tt, 27 C, its limiter biased by a diode of its own
-size at i_lim, out loaded by one inv (as the cells bench does)."""
 from __future__ import annotations
 
 import re
 import shutil
 import subprocess
 
-from osslinkcells import sizing
+from osslinkcells import sizes as sizing
 from osslinkcells.analysis import bias, fit
 from osslinkcells.netlist import render
 from osslinkcells.tech import kit_root
@@ -29,7 +25,7 @@ def _simulated_v_m(tmp_path, sizes) -> float:
         "vdd vdd 0 1.0",
         "vin in 0 0",
         f"ilim vbias 0 {sizes['clinv']['i_lim_na'] * 1e-9:g}",
-        f"xmb vbias vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W={lim.w:g} L={lim.l:g} nf=1 m={lim.fingers}",
+        render.mos("xmb", "vbias", "vbias", "vdd", "vdd", lim),
         "xdut in out vbias vdd 0 clinv",
         "xload out j vdd 0 inv",
         ".control",

@@ -1,31 +1,16 @@
-"""dff: twenty-two gates drawn at the sizes and read back from the GDS, the
-ports on metal, the sizes the drawing refuses, and the template's topology:
-eleven inverters and transmission gates whose clock phases make a flip-flop
-that takes d at clk's fall and holds q through clk's rise."""
-import tomllib
-
-import klayout.db as db
 import pytest
 
-from osslinkcells import sizing
 from osslinkcells.cells import dff
 from osslinkcells.layout import LayoutError, new_layout
 from osslinkcells.netlist import render
 from osslinkcells.primitives.mos import MosSize
 
-DBU = 0.001
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 DEVICES = 22   # 7 inverters (2 clock, 2 per latch, 1 output) and 4 transmission gates, two devices each
 
 
 def _sizes(nw, nl, pw, pl, fingers=1):
     return {"n": MosSize("nfet_01v8_lvt", nw, nl, fingers), "p": MosSize("pfet_01v8_lvt", pw, pl, fingers)}
-
-
-def _design():
-    """The [dff] table of the sizing file (read here until the sizing loader lists dff); missing fails."""
-    table = tomllib.loads(sizing.SIZING.read_text())["dff"]
-    return {key: MosSize(v["model"], float(v["w"]), float(v["l"]), v["fingers"]) for key, v in table.items()}
 
 
 # The design's sizes, and two sets with n and p unequal in W, the second the
@@ -38,27 +23,13 @@ SIZES = {
 
 
 @pytest.fixture(params=["design", *SIZES])
-def sizes(request):
-    return _design() if request.param == "design" else SIZES[request.param]
+def sizes(request, design_sizes):
+    return design_sizes["dff"] if request.param == "design" else SIZES[request.param]
 
 
-def _gates(layout, top, region):
-    """(kind, W, L) of each gate, poly over diffusion; a gate inside the nwell is a pfet's."""
-    nwell = region(layout, top, "nwell.drawing")
-    gates = region(layout, top, "poly.drawing") & region(layout, top, "diff.drawing")
-    found = []
-    for gate in gates.each():
-        assert gate.is_box()
-        box = gate.bbox()
-        inside = (db.Region(box) - nwell).is_empty()
-        # Diffusion runs along x, the gates across it: W is the height, L the width.
-        found.append(("p" if inside else "n", box.height() * DBU, box.width() * DBU))
-    return found
-
-
-def test_gates_at_their_sizes(sizes, read_back, region):
+def test_gates_at_their_sizes(sizes, read_back, region, gates_of):
     layout, top = read_back(dff.draw(new_layout(), sizes))
-    gates = _gates(layout, top, region)
+    gates = [(kind, w, l) for kind, _, w, l in gates_of(layout, top)]
     assert len(gates) == DEVICES
     for kind in ("n", "p"):
         drawn = [(w, l) for k, w, l in gates if k == kind]
@@ -70,25 +41,8 @@ def test_gates_at_their_sizes(sizes, read_back, region):
     assert region(layout, top, "diff.drawing").count() == DEVICES
 
 
-def test_ports_on_metal_and_labelled(kit_pairs, region):
-    cell = dff.draw(new_layout(), SIZES["unequal"])
-    assert set(cell.ports) == set(dff.PORTS)
-    cell.label_ports()
-    layout, top = cell.layout, cell.cell
-    for name in dff.PORTS:
-        box = cell.port_box(name)
-        metal = box.layer.split(".")[0]
-        assert metal in METALS, f"port {name} on {box.layer}"
-        pin = db.Region(db.Box(*(round(v / DBU) for v in (box.x0, box.y0, box.x1, box.y1))))
-        assert (pin - region(layout, top, f"{metal}.drawing")).is_empty(), f"port {name} is not drawn on {metal}"
-    texts = {}
-    for metal in METALS:
-        index = layout.find_layer(*kit_pairs[f"{metal}.label"])
-        if index is not None:
-            for shape in top.shapes(index).each():
-                if shape.is_text():
-                    texts[shape.text_string] = metal
-    assert texts == {name: cell.port_box(name).layer.split(".")[0] for name in dff.PORTS}
+def test_ports_on_metal_and_labelled(ports_labelled):
+    ports_labelled(dff.draw(new_layout(), SIZES["unequal"]), dff.PORTS, METALS)
 
 
 def test_refuses_a_second_finger():
@@ -106,23 +60,18 @@ def test_refuses_unequal_lengths():
 
 # The template.
 
-def _parse(text):
-    """(ports, devices) of the one subckt: a device is (name, kind 'n'/'p', d, g, s, b, W, L, m)."""
-    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
-    heads = [i for i, words in enumerate(lines) if words[0].lower() == ".subckt"]
-    assert len(heads) == 1 and lines[heads[0]][1] == "dff"
-    end = next(i for i, words in enumerate(lines) if words[0].lower() == ".ends")
-    devices = []
-    for words in lines[heads[0] + 1:end]:
-        assert words[0].upper().startswith("X"), f"not a subcircuit device: {words}"
-        values = dict(word.split("=", 1) for word in words[6:])
-        kind = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p"}[words[5]]
-        devices.append((words[0], kind, *words[1:5], float(values["W"]), float(values["L"]), int(values["m"])))
-    return lines[heads[0]][2:], devices
+KINDS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p"}
 
 
-def test_template_ports_devices_and_sizes(sizes):
-    ports, devices = _parse(render.render("dff", {"dff": sizes}))
+def _parse(subckt, text):
+    """(ports, devices) of the dff subckt: a device is (name, kind 'n'/'p', d, g, s, b, W, L, m)."""
+    ports, devices = subckt(text, "dff")
+    return ports, [(name, KINDS[v["model"]], v["d"], v["g"], v["s"], v["b"], v["W"], v["L"], v["m"])
+                   for name, v in devices.items()]
+
+
+def test_template_ports_devices_and_sizes(sizes, subckt):
+    ports, devices = _parse(subckt, render.render("dff", {"dff": sizes}))
     assert ports == dff.PORTS
     assert len(devices) == DEVICES
     for name, kind, d, g, s, b, w, l, m in devices:
@@ -217,13 +166,13 @@ SEQUENCE = [(1, 1), (0, 1), (0, 0), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1), (0, 
 EXPECTED = [UNKNOWN, 1, 1, 1, 0, 0, 0, 1, 1, 1]
 
 
-def test_takes_d_at_the_fall_only(sizes):
-    _, devices = _parse(render.render("dff", {"dff": sizes}))
+def test_takes_d_at_the_fall_only(sizes, subckt):
+    _, devices = _parse(subckt, render.render("dff", {"dff": sizes}))
     assert _q_trace(devices, SEQUENCE) == EXPECTED
 
 
-def test_model_sees_swapped_phases():
-    _, devices = _parse(render.render("dff", {"dff": _design()}))
+def test_model_sees_swapped_phases(design_sizes, subckt):
+    _, devices = _parse(subckt, render.render("dff", {"dff": design_sizes["dff"]}))
     swap = {"clkb": "clkp", "clkp": "clkb"}
     swapped = [(name, kind, d, swap.get(g, g) if not {d, s} & {"vdd", "vss"} else g, s, *rest)
                for name, kind, d, g, s, *rest in devices]

@@ -1,13 +1,7 @@
-"""cap_mim_m3_1 primitive: capm W and L read back from the drawn GDS, the via3
-array and the plates against the capm rules, the sizes the rules refuse, the
-subcircuit's top plate first, and the model's C by hand from the kit's files."""
 from __future__ import annotations
 
-import os
 import re
-from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from osslinkcells.layout import LayoutError, new_layout
@@ -16,35 +10,29 @@ from osslinkcells.primitives.mim import MimSize
 from osslinkcells.tech import rules
 
 DBU = 0.001
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-
-
-def _kit(path: str) -> str:
-    assert PDK_ROOT, "PDK_ROOT is not set: the tests need the sky130A kit"
-    return (Path(PDK_ROOT) / "sky130A" / path).read_text()
 
 
 def _n(um: float) -> int:
     return round(um / DBU)
 
 
-def _drawn(read_back, region, size):
+def _drawn(read_back, regions, size):
     layout, top = read_back(mim.draw(new_layout(), "dut", size))
-    return {name: region(layout, top, f"{name}.drawing") for name in ("met3", "capm", "via3", "met4")}
+    return regions(layout, top, ("met3", "capm", "via3", "met4"))
 
 
 # W and L swapped between two sizes, so a generator that swaps them fails one.
 @pytest.mark.parametrize("w, l", [(2.0, 6.0), (6.0, 2.0), (1.0, 1.0), (4.0, 4.0)])
-def test_capm_w_l_read_back(w, l, read_back, region):
-    capm = _drawn(read_back, region, MimSize(w, l))["capm"]
+def test_capm_w_l_read_back(w, l, read_back, regions):
+    capm = _drawn(read_back, regions, MimSize(w, l))["capm"]
     assert capm.count() == 1 and next(capm.each()).is_box(), "capm.7: one rectangle"
     box = capm.bbox()
     assert (box.width() * DBU, box.height() * DBU) == (pytest.approx(w, abs=1e-9), pytest.approx(l, abs=1e-9))
 
 
 @pytest.mark.parametrize("w, l", [(2.0, 6.0), (6.0, 2.0), (1.0, 1.0), (2.5, 1.35)])
-def test_via3_in_capm_with_enclosure(w, l, read_back, region):
-    d = _drawn(read_back, region, MimSize(w, l))
+def test_via3_in_capm_with_enclosure(w, l, read_back, regions):
+    d = _drawn(read_back, regions, MimSize(w, l))
     cuts = [c.bbox() for c in d["via3"].each()]
     assert cuts, "no via3 over the capm"
     for c in cuts:
@@ -66,8 +54,8 @@ def test_via3_in_capm_with_enclosure(w, l, read_back, region):
 
 
 @pytest.mark.parametrize("w, l", [(2.0, 6.0), (6.0, 2.0), (1.0, 1.0)])
-def test_plates(w, l, read_back, region):
-    d = _drawn(read_back, region, MimSize(w, l))
+def test_plates(w, l, read_back, regions):
+    d = _drawn(read_back, regions, MimSize(w, l))
     # m4.3: the met4 top plate covers every cut by 0.065; it stays over the capm
     assert (d["via3"] - d["met4"].sized(-_n(rules.M4_3))).is_empty()
     assert (d["met4"] - d["capm"]).is_empty()
@@ -129,9 +117,9 @@ def test_limits_accepted(size):
 
 # ------------------------------------------------------------ the kit's values
 
-def test_rule_values_are_the_decks():
-    deck = _kit("libs.tech/klayout/drc/sky130A_mr.drc")
-    magic = _kit("libs.tech/magic/sky130A.tech")
+def test_rule_values_are_the_decks(kit_text):
+    deck = kit_text("libs.tech/klayout/drc/sky130A_mr.drc")
+    magic = kit_text("libs.tech/magic/sky130A.tech")
     assert float(re.search(r"capm\.width\(([\d.]+)", deck)[1]) == rules.CAPM_1
     assert float(re.search(r"capm\.space\(([\d.]+)", deck)[1]) == rules.CAPM_2A
     assert float(re.search(r"m3_bot_plate\.isolated\(([\d.]+)", deck)[1]) == rules.CAPM_2B
@@ -143,8 +131,8 @@ def test_rule_values_are_the_decks():
     assert rules.CAPM_11 == pytest.approx(rules.CAPM_2B + rules.CAPM_3)
 
 
-def test_largest_side_is_the_generators():
-    tcl = _kit("libs.tech/magic/sky130A.tcl")
+def test_largest_side_is_the_generators(kit_text):
+    tcl = kit_text("libs.tech/magic/sky130A.tcl")
     block = re.search(r"proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults \{\} \{(.*?)\n\}", tcl, re.S)[1]
     assert float(re.search(r"\bwmax ([\d.]+)", block)[1]) == rules.MIM_SIDE_MAX
     assert float(re.search(r"\blmax ([\d.]+)", block)[1]) == rules.MIM_SIDE_MAX
@@ -167,15 +155,15 @@ def test_subckt_top_plate_first(w, l):
     assert values.get("M", "1") == "1"
 
 
-def test_model_cap_by_hand():
+def test_model_cap_by_hand(kit_text):
     # The model as the kit writes it: wc = w + dw*1e6, lc = l + dw*1e6, C = ca * wc * lc.
-    models = _kit("libs.tech/combined/continuous/models_capacitors.spice")
+    models = kit_text("libs.tech/combined/continuous/models_capacitors.spice")
     block = models[models.index(".subckt  sky130_fd_pr__cap_mim_m3_1"):]
     block = block[:block.index(".ends")]
     assert re.search(r"wc = \{w\+sw_cap_mim_dw\*1e6\}", block)
     assert re.search(r"lc = \{l\+sw_cap_mim_dw\*1e6\}", block)
     assert re.search(r"carea = \{sw_cap_mim_ca\*wc\*lc\*", block)
-    nom = _kit("libs.tech/combined/continuous/parameters_cap_nom.spice")
+    nom = kit_text("libs.tech/combined/continuous/parameters_cap_nom.spice")
     ca = float(re.search(r"^\.param sw_cap_mim_ca = \{([-+\d.eE]+)\+corner_factor", nom, re.M)[1])
     dw = float(re.search(r"^\.param sw_cap_mim_dw = \{([-+\d.eE]+)\+corner_factor", nom, re.M)[1]) * 1e6
     by_hand = ca * (2 + dw) * (2 + dw)

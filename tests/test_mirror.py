@@ -1,6 +1,3 @@
-"""Current mirror (architecture, section 4): the units and their ratio read back
-from the drawn GDS by tracing each gate's nets, the pattern the generator
-reports held to the geometry, the illegal sizes refused, and the subckt."""
 import klayout.db as db
 import pytest
 
@@ -64,7 +61,7 @@ def letters(fingers, code):
 
 
 MIRROR_CODE = {("in", "in"): "R", ("in", "out"): "O"}
-# The issue's sizes, and a ratio of each sign (few ref among many out, few out among many ref).
+# A ratio of each sign: few ref among many out, few out among many ref.
 SIZES = [MirrorSize("nfet_01v8_lvt", 0.42, 2.0, 2, 4), MirrorSize("pfet_01v8_lvt", 0.42, 2.0, 1, 3),
          MirrorSize("pfet_01v8_lvt", 0.5, 0.35, 3, 1), MirrorSize("nfet_01v8_lvt", 1.0, 0.5, 1, 1)]
 
@@ -106,7 +103,7 @@ REFUSED = [
     (MirrorSize("nfet_01v8_lvt", 0.42, 0.35, 1, 0), "out_units 0"),
     (MirrorSize("nfet_01v8_lvt", 0.42, 0.35, 1.5, 1), "ref_units 1.5"),
     (MirrorSize("nfet_01v8_lvt", 0.42, 0.35, 1, True), "out_units True"),
-    (MirrorSize("nfet_01v8_lvt", 0.415, 0.35, 1, 1), "0.415"),      # R11: W under 0.42 per finger
+    (MirrorSize("nfet_01v8_lvt", 0.415, 0.35, 1, 1), "0.415"),      # W under 0.42 per finger
     (MirrorSize("pfet_01v8_lvt", 0.42, 0.345, 1, 1), "0.345"),      # L under 0.35
     (MirrorSize("nfet_01v8_lvt", 0.4225, 0.35, 1, 1), "0.4225"),    # x.1b: off the 5 nm grid
     (MirrorSize("nfet_01v8_lvt", 0.42, 0.3525, 1, 1), "0.3525"),
@@ -140,9 +137,9 @@ def test_subckt(size):
     outs = [d for d in devices if d[0].startswith("XO")]
     dummies = [d for d in devices if d[0].startswith("XD")]
     assert len(refs) == size.ref_units and len(outs) == size.out_units and len(dummies) == 2
-    assert all(d[1:6] == ["in", "in", "s", body, model] and d[-1] == "m=2" for d in refs)
-    assert all(d[1:6] == ["out", "in", "s", body, model] and d[-1] == "m=2" for d in outs)
-    assert all(d[1:6] == ["s", "s", "s", body, model] and d[-1] == "m=1" for d in dummies)
+    assert all(d[1:6] == ["in", "in", "s", body, model] and d[9:] == ["mult=2", "m=2"] for d in refs)
+    assert all(d[1:6] == ["out", "in", "s", body, model] and d[9:] == ["mult=2", "m=2"] for d in outs)
+    assert all(d[1:6] == ["s", "s", "s", body, model] and d[9:] == ["mult=1", "m=1"] for d in dummies)
     assert all(d[6:9] == [f"W={size.w:g}", f"L={size.l:g}", "nf=1"] for d in devices)
 
 

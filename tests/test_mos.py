@@ -1,6 +1,3 @@
-"""nfet/pfet_01v8_lvt generator: W, L and fingers recovered from the drawn GDS,
-and the sizes the lvt models do not cover refused (design review, R11)."""
-import klayout.db as db
 import pytest
 
 from osslinkcells.layout import LayoutError, new_layout
@@ -8,54 +5,23 @@ from osslinkcells.primitives import mos
 from osslinkcells.primitives.mos import MosSize
 
 MODELS = ["nfet_01v8_lvt", "pfet_01v8_lvt"]
-DBU = 0.001
-
-
-def _gates(layout, top, region):
-    """Gates are poly over diffusion (tap is a layer of its own in sky130, so diff alone)."""
-    return list((region(layout, top, "poly.drawing") & region(layout, top, "diff.drawing")).each())
 
 
 # W and L swapped between the two sizes, so a generator that swaps them fails one.
 @pytest.mark.parametrize("model", MODELS)
 @pytest.mark.parametrize("w, l, fingers", [(0.84, 0.5, 3), (0.5, 0.84, 2)])
-def test_drawn_size_read_back(model, w, l, fingers, read_back, region):
-    layout = new_layout()
-    cell = mos.draw(layout, "dut", MosSize(model, w, l, fingers))
-    layout, top = read_back(cell)
-    gates = _gates(layout, top, region)
-    assert len(gates) == fingers
-    boxes = [gate.bbox() for gate in gates]
-    assert all(gate.is_box() for gate in gates)
-    # The gates stand side by side along the diffusion: that axis is the one their centres differ on.
-    xs = {box.center().x for box in boxes}
-    ys = {box.center().y for box in boxes}
-    assert (len(xs) == fingers and len(ys) == 1) or (len(ys) == fingers and len(xs) == 1)
-    along_x = len(xs) == fingers
-    for box in boxes:
-        along, across = (box.width(), box.height()) if along_x else (box.height(), box.width())
-        assert along * DBU == pytest.approx(l, abs=1e-9)
-        assert across * DBU == pytest.approx(w, abs=1e-9)
-    # The gates cut the diffusion into fingers + 1 source and drain regions.
-    rest = region(layout, top, "diff.drawing") - region(layout, top, "poly.drawing")
-    assert rest.count() == fingers + 1
+def test_drawn_size_read_back(model, w, l, fingers, read_back, fingers_read_back):
+    layout, top = read_back(mos.draw(new_layout(), "dut", MosSize(model, w, l, fingers)))
+    fingers_read_back(layout, top, w, l, fingers)
 
 
-def test_ports_on_met1(read_back, region):
-    cell = mos.draw(new_layout(), "dut", MosSize("nfet_01v8_lvt", 0.84, 0.5, 3))
-    assert set(cell.ports) == {"g", "s", "d"}
-    layout, top = read_back(cell)
-    met1 = region(layout, top, "met1.drawing")
-    for name in "gsd":
-        box = cell.port_box(name)
-        assert box.layer.split(".")[0] == "met1"
-        pin = db.Region(db.Box(*(round(v / DBU) for v in (box.x0, box.y0, box.x1, box.y1))))
-        assert (pin - met1).is_empty(), f"port {name} is not drawn on met1"
+def test_ports_on_met1(ports_on_met1):
+    ports_on_met1(mos.draw(new_layout(), "dut", MosSize("nfet_01v8_lvt", 0.84, 0.5, 3)))
 
 
 # Each limit: just past it refused (the message names the value), at it accepted.
 REFUSED = [
-    (MosSize("nfet_01v8_lvt", 0.415, 0.35, 1), "0.415"),      # R11: W under 0.42 per finger
+    (MosSize("nfet_01v8_lvt", 0.415, 0.35, 1), "0.415"),      # W under 0.42 per finger
     (MosSize("pfet_01v8_lvt", 0.415, 0.35, 1), "0.415"),
     (MosSize("nfet_01v8_lvt", 0.42, 0.345, 1), "0.345"),      # L under 0.35
     (MosSize("pfet_01v8_lvt", 0.42, 0.345, 1), "0.345"),

@@ -1,6 +1,3 @@
-"""nfet_03v3_nvt generator: W, L and fingers recovered from the drawn GDS, the
-layers that make Magic read each gate as the native device, the sizes the
-kit's model has no bin for refused, the subckt, and the standalone cell's ports."""
 import klayout.db as db
 import pytest
 
@@ -22,22 +19,9 @@ def _gates(layout, top, region):
 
 # W and L swapped between the two sizes, so a generator that swaps them fails one.
 @pytest.mark.parametrize("w, l, fingers", [(0.84, 0.6, 3), (0.6, 0.84, 2)])
-def test_drawn_size_read_back(w, l, fingers, read_back, region):
+def test_drawn_size_read_back(w, l, fingers, read_back, fingers_read_back):
     layout, top = read_back(nvt.draw(new_layout(), "dut", NvtSize(w, l, fingers)))
-    gates = list(_gates(layout, top, region).each())
-    assert len(gates) == fingers
-    assert all(gate.is_box() for gate in gates)
-    boxes = [gate.bbox() for gate in gates]
-    xs = {box.center().x for box in boxes}
-    ys = {box.center().y for box in boxes}
-    assert (len(xs) == fingers and len(ys) == 1) or (len(ys) == fingers and len(xs) == 1)
-    along_x = len(xs) == fingers
-    for box in boxes:
-        along, across = (box.width(), box.height()) if along_x else (box.height(), box.width())
-        assert along * DBU == pytest.approx(l, abs=1e-9)
-        assert across * DBU == pytest.approx(w, abs=1e-9)
-    rest = region(layout, top, "diff.drawing") - region(layout, top, "poly.drawing")
-    assert rest.count() == fingers + 1
+    fingers_read_back(layout, top, w, l, fingers)
 
 
 @pytest.mark.parametrize("size", [NvtSize(0.42, 0.5, 1), NvtSize(2.0, 0.6, 2)])
@@ -57,15 +41,8 @@ def test_native_device_layers(size, read_back, region):
     assert (region(layout, top, "poly.drawing") - hvi).is_empty(), "hvpoly.14"
 
 
-def test_ports_on_met1(read_back, region):
-    cell = nvt.draw(new_layout(), "dut", NvtSize(0.84, 0.6, 3))
-    assert set(cell.ports) == {"g", "s", "d"}
-    layout, top = read_back(cell)
-    met1 = region(layout, top, "met1.drawing")
-    for name in "gsd":
-        box = cell.port_box(name)
-        assert box.layer.split(".")[0] == "met1"
-        assert (db.Region(db.Box(*(_um(v) for v in (box.x0, box.y0, box.x1, box.y1)))) - met1).is_empty()
+def test_ports_on_met1(ports_on_met1):
+    ports_on_met1(nvt.draw(new_layout(), "dut", NvtSize(0.84, 0.6, 3)))
 
 
 # Each limit: just past it refused (the message names the value), at it accepted.

@@ -1,7 +1,3 @@
-"""Matched pair (architecture, section 4): both sides' units read back from the
-drawn GDS by tracing each gate's nets, the ABBA pattern the generator reports
-held to the geometry and its centroids, the illegal sizes refused, and the
-subckt."""
 import pytest
 
 from osslinkcells.composites import pair
@@ -48,7 +44,7 @@ REFUSED = [
     (PairSize("nfet_01v8_lvt", 0.42, 0.35, 0), "units 0"),
     (PairSize("nfet_01v8_lvt", 0.42, 0.35, 2.0), "units 2.0"),
     (PairSize("nfet_01v8_lvt", 0.42, 0.35, False), "units False"),
-    (PairSize("pfet_01v8_lvt", 0.415, 0.35, 1), "0.415"),       # R11: W under 0.42 per finger
+    (PairSize("pfet_01v8_lvt", 0.415, 0.35, 1), "0.415"),       # W under 0.42 per finger
     (PairSize("nfet_01v8_lvt", 0.42, 0.345, 1), "0.345"),       # L under 0.35
     (PairSize("pfet_01v8_lvt", 1.0025, 1.0, 1), "1.0025"),      # x.1b: off the 5 nm grid
     (PairSize("nfet_01v8", 1.0, 1.0, 1), "nfet_01v8"),
@@ -76,12 +72,12 @@ def test_subckt(size):
     devices = words[2:-1]
     assert len(devices) == 2 * size.units + 2
     model = f"sky130_fd_pr__{size.model}"
-    for prefix, nets, m, count in (("XA", ["d1", "g1", "s"], "m=2", size.units),
-                                   ("XB", ["d2", "g2", "s"], "m=2", size.units),
-                                   ("XD", ["s", "s", "s"], "m=1", 2)):
+    for prefix, nets, fingers, count in (("XA", ["d1", "g1", "s"], 2, size.units),
+                                         ("XB", ["d2", "g2", "s"], 2, size.units),
+                                         ("XD", ["s", "s", "s"], 1, 2)):
         group = [d for d in devices if d[0].startswith(prefix)]
         assert len(group) == count
-        assert all(d[1:6] == nets + [body, model] and d[-1] == m for d in group)
+        assert all(d[1:6] == nets + [body, model] and d[9:] == [f"mult={fingers}", f"m={fingers}"] for d in group)
     assert all(d[6:9] == [f"W={size.w:g}", f"L={size.l:g}", "nf=1"] for d in devices)
 
 

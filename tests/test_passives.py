@@ -1,7 +1,3 @@
-"""The kit's passive values (design review, R6): each read back against the
-tests' own parse of the kit's model files, the corners in their sense, the
-temperature factor and the MIM capacitance by hand, and a missing or garbled
-kit file refused."""
 from __future__ import annotations
 
 import os
@@ -11,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from osslinkcells.analysis import passives
-from osslinkcells.analysis.passives import KitModelError
+from osslinkcells.tech import passives
+from osslinkcells.tech.passives import KitModelError
 
 CONTINUOUS = Path("sky130A/libs.tech/combined/continuous")
 EPS0 = 8.8541878128e-12

@@ -1,12 +1,10 @@
-"""Rendered SPICE of inv and clinv: the subckt's ports in order, the kit's lvt
-devices at the sizes, the limiter in series with the inverter's pfet, and the
-drawn cells' ports the same as the subckt's."""
 import pytest
 
-from osslinkcells import sizing
+from osslinkcells import sizes as sizing
 from osslinkcells.cells import CELLS
 from osslinkcells.layout import new_layout
 from osslinkcells.netlist import render
+from osslinkcells.primitives.mos import MosSize
 
 PORTS = {"inv": ["in", "out", "vdd", "vss"], "clinv": ["in", "out", "vbias", "vdd", "vss"],
          "nor2": ["a", "b", "y", "vdd", "vss"], "schmitt": ["sin", "bpsk", "vdd", "vss"],
@@ -14,7 +12,7 @@ PORTS = {"inv": ["in", "out", "vdd", "vss"], "clinv": ["in", "out", "vbias", "vd
 
 
 def _parse(text, cell):
-    """(ports, devices) of the one subckt: a device is name -> dict of d, g, s, b, model, W, L, m."""
+    """(ports, devices) of the one subckt: a device is name -> dict of d, g, s, b, model, W, L, mult, m."""
     lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
     heads = [i for i, words in enumerate(lines) if words[0].lower() == ".subckt"]
     assert len(heads) == 1, f"{cell}: expected one .subckt line"
@@ -26,7 +24,8 @@ def _parse(text, cell):
         assert words[0].upper().startswith("X"), f"{cell}: not a subcircuit device: {words}"
         values = dict(word.split("=", 1) for word in words[6:])
         devices[words[0]] = {"d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
-                             "W": float(values["W"]), "L": float(values["L"]), "m": int(values["m"])}
+                             "W": float(values["W"]), "L": float(values["L"]), "mult": int(values["mult"]),
+                             "m": int(values["m"])}
     return lines[head][2:], devices
 
 
@@ -34,8 +33,15 @@ def _size_of(device, size):
     assert device["model"] == f"sky130_fd_pr__{size.model}"
     assert device["W"] == pytest.approx(size.w, abs=1e-9)
     assert device["L"] == pytest.approx(size.l, abs=1e-9)
-    assert device["m"] == size.fingers
+    assert device["mult"] == size.fingers and device["m"] == size.fingers
     return True
+
+
+def test_mos_fingers_are_mult_and_m():
+    size = MosSize("nfet_01v8_lvt", 0.42, 4.0, 4)
+    assert render.mos("X1", "d", "g", "s", "b", size) == \
+        "X1 d g s b sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 nf=1 mult=4 m=4"
+    assert render.mos("X1", "d", "g", "s", "b", MosSize("pfet_01v8_lvt", 1.0, 0.35)).endswith(" nf=1 mult=1 m=1")
 
 
 @pytest.fixture(params=["design", "case"])

@@ -1,13 +1,6 @@
-"""res_high_po / res_xhigh_po primitive: each body's W and L and the segment
-count read back from the drawn GDS, the layers Magic reads as the device, the
-series chain through the heads, the sizes refused just past each limit, the
-subcircuit's device lines in series, the rule values against the kit's decks,
-and the bodies' R by hand from the kit's files."""
 from __future__ import annotations
 
-import os
 import re
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -18,31 +11,25 @@ from osslinkcells.primitives.res import ResSize
 from osslinkcells.tech import rules
 
 DBU = 0.001
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-
-
-def _kit(path: str) -> str:
-    assert PDK_ROOT, "PDK_ROOT is not set: the tests need the sky130A kit"
-    return (Path(PDK_ROOT) / "sky130A" / path).read_text()
 
 
 def _n(um: float) -> int:
     return round(um / DBU)
 
 
-def _urpm_pair() -> tuple[int, int]:
-    """The tests' own read of urpm from the kit's layer properties (no purpose in its name)."""
-    found = re.search(r"<name>urpm - (\d+)/(\d+)</name>", _kit("libs.tech/klayout/tech/sky130A.lyp"))
+@pytest.fixture(scope="module")
+def layers(regions, kit_text):
+    """name -> region of each layer the resistor draws, urpm included (no purpose in its
+    name: read here from the kit's layer properties)."""
+    found = re.search(r"<name>urpm - (\d+)/(\d+)</name>", kit_text("libs.tech/klayout/tech/sky130A.lyp"))
     assert found, "the kit's layer properties name no urpm"
-    return int(found[1]), int(found[2])
+    urpm = int(found[1]), int(found[2])
 
-
-def _layers(layout, top, region) -> dict[str, db.Region]:
-    names = ("poly.drawing", "poly.res", "licon1.drawing", "li1.drawing", "mcon.drawing", "met1.drawing",
-             "npc.drawing", "rpm.drawing", "psdm.drawing", "tap.drawing")
-    got = {name.split(".")[0] if name.endswith(".drawing") else name: region(layout, top, name) for name in names}
-    got["urpm"] = db.Region(top.begin_shapes_rec(layout.layer(*_urpm_pair()))).merged()
-    return got
+    def read(layout, top) -> dict[str, db.Region]:
+        got = regions(layout, top, ("poly", "poly.res", "licon1", "li1", "mcon", "met1", "npc", "rpm", "psdm", "tap"))
+        got["urpm"] = db.Region(top.begin_shapes_rec(layout.layer(*urpm))).merged()
+        return got
+    return read
 
 
 # W and L swapped between the first two (both legal), so a generator that swaps them fails one.
@@ -52,9 +39,9 @@ SIZES = [ResSize("res_high_po", 1.41, 0.69, 3), ResSize("res_high_po", 0.69, 1.4
 
 
 @pytest.mark.parametrize("size", SIZES)
-def test_bodies_read_back(size, read_back, region):
+def test_bodies_read_back(size, read_back, layers):
     layout, top = read_back(res.standalone(new_layout(), "dut", size))
-    d = _layers(layout, top, region)
+    d = layers(layout, top)
     bodies = [p.bbox() for p in d["poly.res"].each()]
     assert len(bodies) == size.segments
     for box in bodies:
@@ -67,12 +54,12 @@ def test_bodies_read_back(size, read_back, region):
 
 
 @pytest.mark.parametrize("size", SIZES)
-def test_device_layers(size, read_back, region):
+def test_device_layers(size, read_back, layers):
     """Magic's xhrpoly: poly under poly.res, npc, rpm and psdm, no urpm; uhrpoly:
     the same under urpm, no rpm. Heads of RES_HEAD - 0.08 past each body,
     licon slots licon.1b x licon.1c from the body's edge."""
     layout, top = read_back(res.draw(new_layout(), "dut", size))
-    d = _layers(layout, top, region)
+    d = layers(layout, top)
     mark, other = ("rpm", "urpm") if size.model == "res_high_po" else ("urpm", "rpm")
     assert d[other].is_empty()
     bodies, poly = d["poly.res"], d["poly"]
@@ -99,11 +86,11 @@ def test_device_layers(size, read_back, region):
     assert d["poly"].space_check(_n(rules.RES_SPACE)).is_empty()
 
 
-def test_psdm_over_body_and_strip(read_back, region):
+def test_psdm_over_body_and_strip(read_back, layers):
     size = ResSize("res_high_po", 0.35, 10.0, 4)
     cell = res.standalone(new_layout(), "dut", size)
     layout, top = read_back(cell)
-    d = _layers(layout, top, region)
+    d = layers(layout, top)
     assert (d["poly"].sized(_n(rules.PSD_RES)) - d["psdm"]).is_empty()
     assert (d["tap"].sized(_n(rules.NSD_PSD_5A)) - d["psdm"]).is_empty()
     assert d["psdm"].count() == 1
@@ -117,10 +104,10 @@ def test_psdm_over_body_and_strip(read_back, region):
     assert res.HALO == pytest.approx(rules.RPM_2 / 2)
 
 
-def _chain(cell, layout, top, region) -> list[int]:
+def _chain(cell, layout, top, layers) -> list[int]:
     """The segments in the order the li1 joins take them from r0's head to r1's:
     a graph of heads, joined along each body and by each li1 piece."""
-    d = _layers(layout, top, region)
+    d = layers(layout, top)
     bodies = sorted((b.bbox() for b in d["poly.res"].each()), key=lambda b: b.left)
     heads = []
     for i, body in enumerate(bodies):
@@ -155,17 +142,17 @@ def _chain(cell, layout, top, region) -> list[int]:
 
 
 @pytest.mark.parametrize("segments", [1, 2, 3, 4, 7])
-def test_segments_in_series(segments, read_back, region):
+def test_segments_in_series(segments, read_back, layers):
     cell = res.standalone(new_layout(), "dut", ResSize("res_high_po", 0.35, 2.0, segments))
     layout, top = read_back(cell)
-    assert _chain(cell, layout, top, region) == list(range(segments))
+    assert _chain(cell, layout, top, layers) == list(range(segments))
 
 
-def test_ports_on_met1(read_back, region):
+def test_ports_on_met1(read_back, layers):
     cell = res.standalone(new_layout(), "dut", ResSize("res_xhigh_po", 0.35, 10.0, 4))
     assert res.PORTS == ["r0", "r1", "b"] and set(cell.ports) == set(res.PORTS)
     layout, top = read_back(cell)
-    d = _layers(layout, top, region)
+    d = layers(layout, top)
     for name in res.PORTS:
         box = cell.port_box(name)
         assert box.layer == "met1"
@@ -251,9 +238,9 @@ def test_subckt_in_series(size):
 
 # ------------------------------------------------------------ the kit's values
 
-def test_rule_values_are_the_decks():
-    tech = _kit("libs.tech/magic/sky130A.tech")
-    deck = _kit("libs.tech/klayout/drc/sky130A_mr.drc")
+def test_rule_values_are_the_decks(kit_text):
+    tech = kit_text("libs.tech/magic/sky130A.tech")
+    deck = kit_text("libs.tech/klayout/drc/sky130A_mr.drc")
     assert int(re.search(r"width xhrpoly (\d+)", tech)[1]) / 1000 == rules.RES_W_MIN
     assert int(re.search(r"width uhrpoly (\d+)", tech)[1]) / 1000 == rules.RES_W_MIN
     assert int(re.search(r"extend\s+xpc/a xhrpoly,uhrpoly (\d+)", tech)[1]) / 1000 == rules.RES_HEAD
@@ -277,8 +264,8 @@ def test_rule_values_are_the_decks():
     assert float(re.search(r"urpm\.space\(([\d.]+)", deck)[1]) == rules.RPM_2
 
 
-def test_widths_and_lmin_are_the_generators():
-    tcl = _kit("libs.tech/magic/sky130A.tcl")
+def test_widths_and_lmin_are_the_generators(kit_text):
+    tcl = kit_text("libs.tech/magic/sky130A.tcl")
     for model in res.MODELS:
         widths, lmins = [], set()
         for tag in ("0p35", "0p69", "1p41", "2p85", "5p73"):
@@ -289,9 +276,9 @@ def test_widths_and_lmin_are_the_generators():
         assert lmins == {rules.RES_L_MIN}
 
 
-def test_body_res_by_hand():
-    nom = _kit("libs.tech/combined/continuous/parameters_res_nom.spice")
-    models = _kit("libs.tech/combined/continuous/models_resistors.spice")
+def test_body_res_by_hand(kit_text):
+    nom = kit_text("libs.tech/combined/continuous/parameters_res_nom.spice")
+    models = kit_text("libs.tech/combined/continuous/models_resistors.spice")
     rsh = float(re.search(r"^\.param sw_sky130_fd_pr__res_high_po_rs = \{([\d.]+)\+corner_factor", nom, re.M)[1])
     tc1 = float(re.search(r"^\.param\s+tc1sky130_fd_pr__res_generic_pobody\s*=\s*(\S+)", models, re.M)[1])
     tc2 = float(re.search(r"^\.param\s+tc2sky130_fd_pr__res_generic_pobody\s*=\s*(\S+)", models, re.M)[1])

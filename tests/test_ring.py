@@ -1,7 +1,3 @@
-"""Guard rings and the nfet/pfet standalone cells: one closed loop of tap under
-its implant, contacted all round, declared with what it guards (design review,
-R12); the generator's limits; the declaration's file; the cells' subckts."""
-
 import klayout.db as db
 import pytest
 
@@ -133,7 +129,7 @@ def test_standalone_cell(size, read_back, region):
     assert words[0][:2] == ["*", "dut:"] and "Rendered" in words[0]
     assert words[1] == [".subckt", "dut"] + mos_cells.PORTS_BY_KIND[kind]
     assert words[2][:6] == ["XM1"] + mos_cells.PORTS_BY_KIND[kind] + [f"sky130_fd_pr__{size.model}"]
-    assert words[2][6:] == [f"W={size.w:g}", f"L={size.l:g}", "nf=1", f"m={size.fingers}"]
+    assert words[2][6:] == [f"W={size.w:g}", f"L={size.l:g}", "nf=1", f"mult={size.fingers}", f"m={size.fingers}"]
     assert words[3] == [".ends", "dut"]
 
 

@@ -1,5 +1,3 @@
-"""The ring check (architecture, section 5; design review, R12) on GDS built here
-from the generator, and on copies broken by editing their shapes."""
 import json
 
 import klayout.db as db
@@ -185,6 +183,18 @@ def test_gds_without_the_named_cell_fails(tmp_path):
     gds, path, decls = build(tmp_path)
     ring.write_rings(path, decls, cell="other")
     assert "no cell 'other'" in rings.check(gds, path)[0]
+
+
+def test_two_top_cells_and_no_cell_named_fails(tmp_path):
+    gds, path, decls = build(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.create_cell("second")
+    layout.write(str(gds))
+    ring.write_rings(path, decls)
+    assert "2 top cells and the rings file names none" in rings.check(gds, path)[0]
+    ring.write_rings(path, decls, cell="top")
+    assert rings.check(gds, path) == []
 
 
 @pytest.mark.parametrize("text", ["{garbled", json.dumps({"rings": [{"name": "r"}]}), json.dumps([1, 2])])

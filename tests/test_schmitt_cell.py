@@ -1,28 +1,14 @@
-"""schmitt cell: six gates drawn at their sizes and read back from the GDS, in
-the layout's order (MP3 | MP1 MP2 over MN1 MN2 | MN3), each input stack on one
-diffusion strip, the ports on metal and labelled in the top cell, the sizes the
-layout refuses, and the template's ports and topology."""
-import tomllib
-
 import klayout.db as db
 import pytest
 
-from osslinkcells import sizing
 from osslinkcells.cells import schmitt
 from osslinkcells.layout import LayoutError, new_layout
 from osslinkcells.netlist import render
 from osslinkcells.primitives.mos import MosSize
 
-DBU = 0.001
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 KEYS = ("n1", "n2", "n3", "p1", "p2", "p3")
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
-
-
-def _design():
-    """The [schmitt] table of the sizing file (read here until the sizing loader lists schmitt); missing fails."""
-    table = tomllib.loads(sizing.SIZING.read_text())["schmitt"]
-    return {key: MosSize(v["model"], float(v["w"]), float(v["l"]), v["fingers"]) for key, v in table.items()}
 
 
 def _sizes(n12, n3, p12, p3, l1=None, l2=None, lp1=None, lp2=None):
@@ -44,27 +30,13 @@ SIZES = {
 
 
 @pytest.fixture(params=["design", *SIZES])
-def sizes(request):
-    return _design() if request.param == "design" else SIZES[request.param]
+def sizes(request, design_sizes):
+    return design_sizes["schmitt"] if request.param == "design" else SIZES[request.param]
 
 
-def _gates(layout, top, region):
-    """(kind, x, W, L) of each gate, poly over diffusion; a gate inside the nwell is a pfet's."""
-    nwell = region(layout, top, "nwell.drawing")
-    gates = region(layout, top, "poly.drawing") & region(layout, top, "diff.drawing")
-    found = []
-    for gate in gates.each():
-        assert gate.is_box()
-        box = gate.bbox()
-        inside = (db.Region(box) - nwell).is_empty()
-        # Diffusion runs along x, the gates across it: W is the height, L the width.
-        found.append(("p" if inside else "n", box.left * DBU, box.height() * DBU, box.width() * DBU))
-    return found
-
-
-def test_six_gates_at_their_sizes_in_order(sizes, read_back, region):
+def test_six_gates_at_their_sizes_in_order(sizes, read_back, gates_of):
     layout, top = read_back(schmitt.draw(new_layout(), sizes))
-    gates = _gates(layout, top, region)
+    gates = gates_of(layout, top)
     assert len(gates) == 6
     # Left to right: MN1 MN2 MN3 in the nfet row, MP3 MP1 MP2 in the pfet row.
     order = {"n": ("n1", "n2", "n3"), "p": ("p3", "p1", "p2")}
@@ -87,7 +59,7 @@ def test_each_stack_on_one_strip(read_back, region):
     assert held == [1, 1, 2, 2]
 
 
-def test_ports_on_metal_and_labelled(kit_pairs, region):
+def test_ports_on_metal_and_labelled(kit_pairs, region, port_on_metal):
     cell = schmitt.draw(new_layout(), SIZES["unequal"])
     assert set(cell.ports) == set(schmitt.PORTS)
     cell.label_ports()
@@ -106,10 +78,7 @@ def test_ports_on_metal_and_labelled(kit_pairs, region):
                 assert (spot - drawn).is_empty(), f"label {shape.text_string} is not on {metal}"
     assert texts == {name: cell.port_box(name).layer.split(".")[0] for name in schmitt.PORTS}
     for name in schmitt.PORTS:
-        box = cell.port_box(name)
-        metal = box.layer.split(".")[0]
-        pin = db.Region(db.Box(*(round(v / DBU) for v in (box.x0, box.y0, box.x1, box.y1))))
-        assert (pin - region(layout, top, f"{metal}.drawing")).is_empty(), f"port {name} is not drawn on {metal}"
+        assert port_on_metal(cell, layout, top, name), f"port {name} is not drawn on {cell.port_box(name).layer}"
 
 
 # The stack's two devices share a strip: equal widths drawn, 5 nm apart refused, in both orders.
@@ -145,21 +114,6 @@ def test_missing_size_refused():
         schmitt.draw(new_layout(), sizes)
 
 
-def _parse(text):
-    """(ports, devices) of the one subckt: name -> d, g, s, b, model, W, L, m."""
-    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
-    heads = [i for i, words in enumerate(lines) if words[0].lower() == ".subckt"]
-    assert len(heads) == 1 and lines[heads[0]][1] == "schmitt"
-    end = next(i for i, words in enumerate(lines) if words[0].lower() == ".ends")
-    devices = {}
-    for words in lines[heads[0] + 1:end]:
-        assert words[0].upper().startswith("X"), f"not a subcircuit device: {words}"
-        values = dict(word.split("=", 1) for word in words[6:])
-        devices[words[0].upper()] = {"d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
-                                     "W": float(values["W"]), "L": float(values["L"]), "m": int(values["m"])}
-    return lines[heads[0]][2:], devices
-
-
 # Drain, gate, source, body of each device (osslinkcells.analysis.schmitt: the cell's topology).
 TOPOLOGY = {
     "XMN1": ("xn", "sin", "vss", "vss", "n1"), "XMN2": ("bpsk", "sin", "xn", "vss", "n2"),
@@ -168,8 +122,8 @@ TOPOLOGY = {
 }
 
 
-def test_render_ports_and_devices(sizes):
-    ports, devices = _parse(render.render("schmitt", {"schmitt": sizes}))
+def test_render_ports_and_devices(sizes, subckt):
+    ports, devices = subckt(render.render("schmitt", {"schmitt": sizes}), "schmitt")
     assert ports == schmitt.PORTS
     assert set(devices) == set(TOPOLOGY)
     for name, (d, g, s, b, key) in TOPOLOGY.items():

@@ -20,7 +20,8 @@ from __future__ import annotations
 
 import dataclasses
 
-from . import ekv, fit, passives
+from ..tech import passives
+from . import ekv, fit
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"

@@ -1,7 +1,3 @@
-"""doc/analysis.md from the sizing's pick: the chosen scheme and why, tables
-per corner, and a plain statement per row of the specification of whether the
-analysis predicts it met (architecture, section 2). Written by
-`python3 -m osslinkcells.analysis.sizing`; the file's first line says so."""
 from __future__ import annotations
 
 import subprocess
@@ -50,10 +46,11 @@ def table(header: list[str], rows: list[list[str]]) -> list[str]:
 
 def write(path: Path, pick_, schemes: dict, deltas_all: dict, budget: list, faulted: list,
           amplitudes: dict, stretch: dict, generator: str) -> None:
+    """Write the hand analysis report; its first line names the generator."""
     rows = pick_.rows
     d = pick_.design
     f_lo, f_hi = window.range_limits()
-    run = f"`python3 -m osslinkcells.analysis.sizing` (`make analysis`) at commit {commit()}"
+    run = f"`python3 -m osslinkcells.analysis.pick` (`make analysis`) at commit {commit()}"
     lines = [f"<!-- {generator.lstrip('# ')}; do not edit -->", "# Hand analysis", "",
              f"Every figure on this page comes from one run: {run}. Devices are the",
              "fitted EKV equation of design/device_fit.csv (ngspice DC runs of the kit's",

@@ -1,71 +1,17 @@
-"""The centroid check (architecture, section 5): the units of every capacitor
-named, found in the GDS by their top-plate nets, have one centroid, to within
-LIMIT.
-
-It flattens the GDS's one top cell and traces connectivity from the metals up:
-
-    capm - via3 over capm - met4 - via4 - met5     (a top plate and its wiring)
-    met3 - via3 off capm  - met4                   (the bottom plate reaching up)
-
-capm and met3 are not joined: the MIM's dielectric lies between them. A
-capacitor's net is the net of its port label (a text on met3, met4 or met5, of
-purpose label or pin, in the top cell, named as on the command line). Each
-capm is then one of:
-
-- a dummy, when its top plate is on its own bottom plate's net (shorted; LVS
-  drops it), whatever label that net carries;
-- a unit of the capacitor whose label is on its top plate;
-- a capacitor not asked about, when its top plate's net carries another label
-  or reaches met3 other than its own bottom plate (wired on, as a coupling
-  capacitor is): left out, and counted in the summary;
-- floating, when its top plate reaches nothing past its own plate stack and
-  carries no label: the check fails. A unit that lost its stub, or a dummy
-  that lost its tie, must not pass as a dummy.
-
-The centroid of a capacitor is the area-weighted mean of its capm centres. The
-check fails if any two capacitors' centroids are more than LIMIT apart, if a
-capacitor has no units, if two named capacitors are one net, if a name has no
-label, or if the GDS is missing, unreadable or has no single top cell.
-
-Usage: python3 -m osslinkcells.checks.centroid GDS NAME1 NAME2 [NAME ...]
-prints 'centroid check: PASS ...' and exits 0, or a line 'centroid check: FAIL
-...' per problem and exits 1 (2 for a wrong command line).
-"""
 from __future__ import annotations
 
 import itertools
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from ..tech import TechError, layer
+from . import CheckError, read_gds
 
-LIMIT = 0.005           # um: the 5 nm of architecture, section 5
+LIMIT = 0.005           # um
 LABELS = ("met3", "met4", "met5")
 PURPOSES = ("label", "pin")      # texts on either purpose name a net
-
-
-class CheckError(Exception):
-    """The check cannot run on its input."""
-
-
-def _read(gds_path) -> tuple[db.Layout, db.Cell]:
-    path = Path(gds_path)
-    if not path.is_file():
-        raise CheckError(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise CheckError(f"GDS {path} cannot be read: {str(err).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"GDS {path} has {len(tops)} top cells, not one")
-    top = tops[0]
-    top.flatten(True)
-    return layout, top
 
 
 def _index(layout: db.Layout, name: str) -> int:
@@ -93,7 +39,8 @@ def trace(gds_path, names: list[str]) -> dict:
     Returns {"units": {name: [(area, cx, cy), ...] in um2 and um}, "dummies": n,
     "others": {label: n}, "problems": [...] (floating plates, labels missing,
     capacitors shorted together)}. Raises CheckError if the GDS can't be read."""
-    layout, top = _read(gds_path)
+    layout, top = read_gds(gds_path)
+    top.flatten(True)
     dbu = layout.dbu
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {n: l2n.make_layer(_index(layout, n), n) for n in ("met3", "capm", "via3", "met4", "via4", "met5")}

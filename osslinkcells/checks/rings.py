@@ -1,57 +1,19 @@
-"""The ring check (architecture, section 5; design review, R12): every ring a
-generator declared is present in the GDS as one closed loop of tap, contacted
-all round, around what it guards.
-
-It reads the declarations written beside the GDS (osslinkcells.primitives.ring)
-and tests each against the flattened top cell. It never looks for loops: a
-broken ring is not one, and would pass unseen. For each declared ring, with
-its band the declared outer box less the inner box:
-
-1. tap covers the whole band, and the tap there is one piece with one hole
-   (a gap of one grid step anywhere opens it); no tap on the band at all is a
-   missing ring;
-2. the band lies under its implant: psdm for a p ring (and out of any nwell),
-   nsdm and nwell for an n ring;
-3. contacts (licon1 wholly on the band's tap) all round: on each of the four
-   sides (the band's strip on that side, corner squares included) a contact
-   of the side's own outside the corner squares, consecutive contact centres
-   at most MAX_GAP apart, and the first and the last at most MAX_GAP / 2 from
-   the side's ends (the corners of the band's centre line), so no stretch of
-   the loop goes MAX_GAP without one;
-4. what it guards lies in the hole: the declared guarded box inside the inner
-   box, diffusion drawn in that box, and every diffusion piece touching it
-   inside the hole.
-
-MAX_GAP = 2.0 um: the worst point of a band between two contacts s apart
-reaches metal through two halves of the band in parallel, R_s * s / (4 * w).
-At the narrowest band the generator draws (w = 0.41 um) and s = 2.0 um that is
-146 ohm on n+ (R_s 120 ohm/sq), under one n+ contact's 182 ohm, and 240 ohm on
-p+ (197 ohm/sq), under one p+ contact's 600 ohm (the kit's typical values): no
-point of the band sits further from metal than a contact's own resistance.
-
-Usage: python3 -m osslinkcells.checks.rings GDS RINGS.json [GDS RINGS.json ...]
-prints 'ring check: PASS n rings in m layouts' and exits 0, or a line
-'ring check: FAIL ...' per problem and exits 1 (2 for a wrong command line).
-"""
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from ..primitives import tap
 from ..primitives.ring import RingDecl, RingError, read_rings
 from ..tech import TechError, layer, rules
+from . import CheckError, read_gds
 
+# Longest gap between contacts, um
 MAX_GAP = 2.0
 assert rules.RDN * MAX_GAP / (4 * tap.HEIGHT) <= rules.RCN
 assert rules.RDP * MAX_GAP / (4 * tap.HEIGHT) <= rules.RCP
 LAYERS = ("tap", "licon1", "diff", "psdm", "nsdm", "nwell")
-
-
-class CheckError(Exception):
-    """The check cannot run on its inputs."""
 
 
 def _um(value: int, dbu: float) -> str:
@@ -60,26 +22,6 @@ def _um(value: int, dbu: float) -> str:
 
 def _where(box: db.Box, dbu: float) -> str:
     return f"({_um(box.left, dbu)}, {_um(box.bottom, dbu)})-({_um(box.right, dbu)}, {_um(box.top, dbu)}) um"
-
-
-def _read_gds(gds_path, cell_name: str | None) -> tuple[db.Layout, db.Cell]:
-    path = Path(gds_path)
-    if not path.is_file():
-        raise CheckError(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise CheckError(f"GDS {path} cannot be read: {str(err).splitlines()[0]}") from None
-    if cell_name is not None:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise CheckError(f"GDS {path} has no cell {cell_name!r} (the rings file's top cell)")
-        return layout, top
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"GDS {path} has {len(tops)} top cells and the rings file names none")
-    return layout, tops[0]
 
 
 def _regions(layout: db.Layout, top: db.Cell) -> dict[str, db.Region]:
@@ -175,7 +117,7 @@ def run(gds_path, rings_path) -> tuple[int, list[str]]:
     if not decls:
         return 0, [f"rings file {rings_path} declares no rings"]
     try:
-        layout, top = _read_gds(gds_path, cell_name)
+        layout, top = read_gds(gds_path, cell_name, named_by="the rings file")
         regions = _regions(layout, top)
     except (CheckError, TechError) as err:
         return len(decls), [str(err)]

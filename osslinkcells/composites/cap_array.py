@@ -359,7 +359,7 @@ def top_cell(layout, name: str, size: ArraySize) -> Cell:
 def sizes(path=None) -> dict[str, ArraySize]:
     """The project's arrays from the sizing file's [block]: C1 and C2 at c_units
     each, and C2 at half its units (rounded down, at least one) beside a whole C1."""
-    from .. import sizing
+    from .. import sizes as sizing
     block = sizing.block(path) if path else sizing.block()
     n = block["c_units"]
     w, l = block["c_unit_w"], block["c_unit_l"]
@@ -379,7 +379,7 @@ def build(gds_dir: Path, netlist_dir: Path, sizing_path=None) -> list[Path]:
 
 
 def main(argv: list[str]) -> int:
-    from .. import sizing
+    from .. import sizes as sizing
     parser = argparse.ArgumentParser(prog="python3 -m osslinkcells.composites.cap_array",
                                      description="Build the C1/C2 arrays' GDS and schematics.")
     parser.add_argument("--gds", type=Path, default=sizing.ROOT / "build" / "gds")

@@ -1,5 +1,3 @@
-"""Render each cell's SPICE from its template and the sizes, and the sizes as
-.param lines for the benches (so a bench's bias device follows the sizing)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -12,9 +10,10 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
 def mos(name: str, d: str, g: str, s: str, b: str, size: MosSize) -> str:
-    """One kit device line. Fingers are parallel devices, so they are m (signoff's LVS multiplies by m only)."""
+    """One kit device line. N fingers are `mult=N m=N`: m scales the current and
+    the LVS count, mult the kit's mismatch (its default 1 gives one finger's spread)."""
     return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{size.model} "
-            f"W={size.w:g} L={size.l:g} nf=1 m={size.fingers}")
+            f"W={size.w:g} L={size.l:g} nf=1 mult={size.fingers} m={size.fingers}")
 
 
 def render(cell: str, sizes: dict) -> str:
@@ -24,7 +23,8 @@ def render(cell: str, sizes: dict) -> str:
 
 
 def params(sizes: dict) -> str:
-    """Every size as `.param CELL_DEVICE_w/l/m`, and plain numbers as `.param CELL_NAME`."""
+    """Every size as `.param CELL_DEVICE_w/l/m`, and plain numbers as `.param CELL_NAME`.
+    A bench writes a device's count as `mult={CELL_DEVICE_m} m={CELL_DEVICE_m}`."""
     lines = ["* Sizes of design/sizing.toml as parameters for the benches. Rendered by osslinkcells.netlist.render."]
     for cell, table in sizes.items():
         for key, value in table.items():

@@ -22,11 +22,10 @@ from __future__ import annotations
 import dataclasses
 import math
 
-from ..analysis import passives
 from ..layout import Cell, LayoutError
 from ..layout.cell import to_dbu
 from ..netlist import render
-from ..tech import rules
+from ..tech import passives, rules
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ["top", "bot"]          # top plate first (signoff's LVS; c0 of the kit's model)

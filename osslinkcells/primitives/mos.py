@@ -1,20 +1,3 @@
-"""nfet_01v8_lvt and pfet_01v8_lvt: fingers on one diffusion strip.
-
-Drawn with the diffusion horizontal and the gates vertical:
-
-    gate bar (met1 g) over a poly bar with its contacts, above the diffusion
-    fingers: S | gate | D | gate | S ...  (shared diffusion between fingers)
-    near bar (met1) just below the diffusion, outer bar (met1) below that
-
-Every source and drain region carries a column of contacts and an li1 stripe
-running down to its bar; the stripes of the near bar's kind stop at it, the
-others pass under it (li1 under met1, no mcon) to the outer bar. Which of s
-and d is the near bar is the caller's choice (`near`), so a cell can put the
-strap that goes to its rail outermost.
-
-The well (nwell for the pfet) and its tap are the cell's: a pfet primitive
-alone is drawn without one so that several pfets can share a well.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -74,46 +57,63 @@ def draw(layout, name: str, size: MosSize, near: str = "d") -> Cell:
     """Draw one device into a new cell of layout; ports g, s, d on met1 and b (body) left to the cell.
 
     near: which strap ('s' or 'd') lies just below the diffusion; the other is the outer bar.
+    No well or tap: the cell that places a pfet draws them, so that several pfets share a well.
     """
     size.check()
     if near not in ("s", "d"):
         raise LayoutError(f"near must be 's' or 'd', not {near!r}")
+    regions = ["s" if i % 2 == 0 else "d" for i in range(size.fingers + 1)]
+    return strip(layout, name, size, regions, near)
+
+
+def strip(layout, name: str, size: MosSize, regions, near: str, joined: bool = True) -> Cell:
+    """One diffusion strip with a gate between each two regions.
+
+    regions: each source or drain region's net, left to right (None: no contacts);
+    each net a met1 strap port, the net named near on the near bar. joined: one gate
+    port g (the fingers of one device); else g0, g1, ..., each gate a net of its own.
+    """
+    size.check()
     implant, _ = KINDS[size.model]
     cell = Cell(layout, name)
-    w, l, nf = size.w, size.l, size.fingers
-    gates = [round(END + i * (l + MID), 6) for i in range(nf)]
-    width = round(2 * END + nf * l + (nf - 1) * MID, 6)
+    w, l = size.w, size.l
+    count = len(regions) - 1
+    gates = [round(END + i * (l + MID), 6) for i in range(count)]
+    width = round(2 * END + count * l + (count - 1) * MID, 6)
     cell.box("diff", 0, 0, width, w)
-    # Region centres: the end regions hold their contact LICON_5C from the edge.
-    centres = [round(rules.LICON_5C + rules.LICON_1 / 2, 6)]
-    centres += [round(g + l + MID / 2, 6) for g in gates[:-1]]
-    centres += [round(width - rules.LICON_5C - rules.LICON_1 / 2, 6)]
-    kinds = ["s" if i % 2 == 0 else "d" for i in range(nf + 1)]
     half = rules.LICON_1 / 2
+    # Region centres: the end regions hold their contact LICON_5C from the edge.
+    centres = [round(rules.LICON_5C + half, 6)]
+    centres += [round(g + l + MID / 2, 6) for g in gates[:-1]]
+    centres += [round(width - rules.LICON_5C - half, 6)]
     ys = _contacts(w)
     top_contact = ys[-1] + half
     near_y = (-BAR, 0.0)
     outer_y = (round(-2 * BAR - BAR_GAP, 6), round(-BAR - BAR_GAP, 6))
-    for cx, kind in zip(centres, kinds):
+    for cx, net in zip(centres, regions):
+        if net is None:
+            continue
         for cy in ys:
             cell.box("licon1", round(cx - half, 6), round(cy - half, 6), round(cx + half, 6), round(cy + half, 6))
-        bar = near_y if kind == near else outer_y
+        bar = near_y if net == near else outer_y
         mcon_y = round((bar[0] + bar[1]) / 2, 6)
         bottom = round(mcon_y - rules.CT_1 / 2, 6)
         cell.box("li1", round(cx - half, 6), bottom, round(cx + half, 6), round(top_contact + rules.LI_5, 6))
         cell.box("mcon", round(cx - half, 6), bottom, round(cx + half, 6), round(mcon_y + rules.CT_1 / 2, 6))
-    for kind in ("s", "d"):
-        xs = [cx for cx, k in zip(centres, kinds) if k == kind]
-        bar = near_y if kind == near else outer_y
+    for net in dict.fromkeys(n for n in regions if n is not None):
+        xs = [cx for cx, n in zip(centres, regions) if n == net]
+        bar = near_y if net == near else outer_y
         x0, x1 = round(xs[0] - half - rules.M1_5, 6), round(xs[-1] + half + rules.M1_5, 6)
-        cell.port(kind, cell.box("met1", x0, bar[0], x1, bar[1]))
-    # Gates, the poly bar with one contact over each gate, npc, li1 and the met1 gate bar.
+        cell.port(net, cell.box("met1", x0, bar[0], x1, bar[1]))
+    # Gates, poly bars with one contact over each gate, npc, li1 and met1 gate bars.
     bar0 = round(w + POLY_BAR_Y, 6)
     bar1 = round(bar0 + POLY_BAR, 6)
     for g in gates:
         cell.box("poly", g, -rules.POLY_8, round(g + l, 6), bar1)
-    cell.box("poly", gates[0], bar0, round(gates[-1] + l, 6), bar1)
+    if joined:
+        cell.box("poly", gates[0], bar0, round(gates[-1] + l, 6), bar1)
     c0, c1 = round(bar0 + rules.LICON_8, 6), round(bar0 + rules.LICON_8 + rules.LICON_1, 6)
+
     def centre(g: float) -> float:
         """The gate's middle, snapped down to the grid (an L of an odd number of grid steps)."""
         return round(math.floor((g + l / 2) / rules.GRID + 1e-9) * rules.GRID, 6)
@@ -122,11 +122,17 @@ def draw(layout, name: str, size: MosSize, near: str = "d") -> Cell:
         cx = centre(g)
         cell.box("licon1", round(cx - half, 6), c0, round(cx + half, 6), c1)
         cell.box("mcon", round(cx - half, 6), c0, round(cx + half, 6), c1)
+    # One npc over all the gate contacts: two boxes apart would sit closer than npc.2.
     npc_x0 = round(centre(gates[0]) - half - rules.LICON_15, 6)
     npc_x1 = round(centre(gates[-1]) + half + rules.LICON_15, 6)
     cell.box("npc", npc_x0, round(c0 - rules.LICON_15, 6), npc_x1, round(c1 + rules.LICON_15, 6))
-    cell.box("li1", gates[0], c0, round(gates[-1] + l, 6), c1)
-    cell.port("g", cell.box("met1", gates[0], round(c0 - rules.M1_5, 6), round(gates[-1] + l, 6), round(c1 + rules.M1_5, 6)))
+    if joined:
+        bars = [("g", gates[0], round(gates[-1] + l, 6))]
+    else:
+        bars = [(f"g{i}", g, round(g + l, 6)) for i, g in enumerate(gates)]
+    for port, x0, x1 in bars:
+        cell.box("li1", x0, c0, x1, c1)
+        cell.port(port, cell.box("met1", x0, round(c0 - rules.M1_5, 6), x1, round(c1 + rules.M1_5, 6)))
     # Implant and threshold adjust around the diffusion (nsd/psd.5a, lvtn.4b).
     e, v = rules.NSD_PSD_5A, rules.LVTN_4B
     cell.box(implant, -e, -e, round(width + e, 6), round(w + e, 6))

@@ -43,11 +43,10 @@ import re
 
 import klayout.db as db
 
-from ..analysis import passives
 from ..layout import Box, Cell, LayoutError
 from ..layout.cell import snap_up, to_dbu
 from ..netlist import render
-from ..tech import kit_root, rules
+from ..tech import kit_root, passives, rules
 from ..tech.layers import LYP
 from . import tap
 

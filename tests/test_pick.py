@@ -1,8 +1,3 @@
-"""The sizing step's rules (architecture, section 2; design review, R5), each on
-made-up figures: the I_c mirror, the centring of t_M, the worst row, the
-input-bias pick and the stretch verdict in both orders, the least amplitude
-by hand, and the sizing file read back by the library's own reader. None of
-these runs the pick itself or the Schmitt's corner sweep."""
 from __future__ import annotations
 
 import dataclasses
@@ -11,9 +6,9 @@ import tomllib
 
 import pytest
 
-from osslinkcells import sizing as sizing_file
-from osslinkcells.analysis import bias, schmitt, sizing, window
-from osslinkcells.analysis.sizing import CornerFigures, SizingError
+from osslinkcells import sizes
+from osslinkcells.analysis import bias, pick, schmitt, window
+from osslinkcells.analysis.pick import CornerFigures, SizingError
 
 NS = 1e-9
 
@@ -26,10 +21,10 @@ def _row(corner: str = "tt_27c", **values) -> CornerFigures:
     return CornerFigures(**fields)
 
 
-# ---------------------------------------------------------------- mirror (rule 4, R5)
+# ---------------------------------------------------------------- mirror (rule 4)
 
 def test_mirror_units_by_hand():
-    n_c, n_r = sizing.mirror_units(2.12)
+    n_c, n_r = pick.mirror_units(2.12)
     assert n_c >= 50
     assert abs(n_c / n_r - 2.12) / 2.12 < 0.01
     # 53 / 25 = 2.12 exactly is the least N_r that reaches it
@@ -38,30 +33,30 @@ def test_mirror_units_by_hand():
 
 @pytest.mark.parametrize("k", [0.5, 1.0, 2.12, 2.5, 3.7, 100.0])
 def test_one_step_is_at_most_two_percent(k):
-    n_c, n_r = sizing.mirror_units(k)
+    n_c, n_r = pick.mirror_units(k)
     assert 1 / n_c <= 0.02
     assert abs(n_c / n_r - k) / k < 0.01
 
 
 def test_mirror_units_just_past_fifty():
     # A step of 2 % allows 50 units for k = 1; a step of 1/50.5 needs 51.
-    assert sizing.mirror_units(1.0) == (50, 50)
-    n_c, n_r = sizing.mirror_units(1.0, step_max=1 / 50.5)
+    assert pick.mirror_units(1.0) == (50, 50)
+    n_c, n_r = pick.mirror_units(1.0, step_max=1 / 50.5)
     assert n_c == 51 and n_c / n_r == pytest.approx(1.0)
 
 
 def test_mirror_units_of_no_ratio_raises():
     with pytest.raises(SizingError, match="positive"):
-        sizing.mirror_units(0.0)
+        pick.mirror_units(0.0)
     with pytest.raises(SizingError, match="positive"):
-        sizing.mirror_units(-2.0)
+        pick.mirror_units(-2.0)
 
 
 def test_mirror_units_out_of_reach_raises():
     """k = 0.2 needs N_r = 250 for N_c = 50; the search stops at N_r = 199, where 50/199 = 0.251
     is 26 % off k. A ratio it cannot reach must be an error, never a silent 26 % step of I_c."""
     try:
-        n_c, n_r = sizing.mirror_units(0.2)
+        n_c, n_r = pick.mirror_units(0.2)
     except SizingError:
         return
     assert abs(n_c / n_r - 0.2) / 0.2 < 0.01, f"mirror_units(0.2) returned {n_c}/{n_r} = {n_c / n_r:.4f}"
@@ -71,8 +66,8 @@ def test_mirror_units_out_of_reach_raises():
 
 def test_centre_by_hand():
     # One corner, t = 50 ns in 40..60 ns: s = 1; t = 25 ns: s = 2.
-    assert sizing.centre([50 * NS], [40 * NS], [60 * NS]) == pytest.approx(1.0, rel=1e-9)
-    assert sizing.centre([25 * NS], [40 * NS], [60 * NS]) == pytest.approx(2.0, rel=1e-9)
+    assert pick.centre([50 * NS], [40 * NS], [60 * NS]) == pytest.approx(1.0, rel=1e-9)
+    assert pick.centre([25 * NS], [40 * NS], [60 * NS]) == pytest.approx(2.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -82,7 +77,7 @@ def test_centre_equalises_the_worst_margins(order):
     # each margin 14.44 ns.
     t, lo, hi = [40 * NS, 50 * NS], [30 * NS, 30 * NS], [70 * NS, 70 * NS]
     t, lo, hi = ([x[i] for i in order] for x in (t, lo, hi))
-    s = sizing.centre(t, lo, hi)
+    s = pick.centre(t, lo, hi)
     assert s == pytest.approx(100 / 90, rel=1e-9)
     lower = min(s * a - b for a, b in zip(t, lo))
     upper = min(b - s * a for a, b in zip(t, hi))
@@ -94,34 +89,34 @@ def test_centre_with_unequal_bounds_by_hand():
     # Corner A: t 40 ns in 35..60 ns; corner B: t 50 ns in 30..70 ns. The worst lower margin is
     # A's 40 s - 35, the worst upper B's 70 - 50 s: equal at s = 105/90 = 1.1667, where A's
     # lower and B's upper are 11.67 ns and B's lower (28.33) and A's upper (13.33) are greater.
-    s = sizing.centre([40 * NS, 50 * NS], [35 * NS, 30 * NS], [60 * NS, 70 * NS])
+    s = pick.centre([40 * NS, 50 * NS], [35 * NS, 30 * NS], [60 * NS, 70 * NS])
     assert s == pytest.approx(105 / 90, rel=1e-9)
-    assert sizing.centre([50 * NS, 40 * NS], [30 * NS, 35 * NS], [70 * NS, 60 * NS]) == pytest.approx(s, rel=1e-12)
+    assert pick.centre([50 * NS, 40 * NS], [30 * NS, 35 * NS], [70 * NS, 60 * NS]) == pytest.approx(s, rel=1e-12)
 
 
 def test_centre_refuses_unequal_lists_and_no_balance():
     with pytest.raises(SizingError, match="equal lists"):
-        sizing.centre([40 * NS, 50 * NS], [30 * NS], [70 * NS, 70 * NS])
+        pick.centre([40 * NS, 50 * NS], [30 * NS], [70 * NS, 70 * NS])
     with pytest.raises(SizingError, match="equal lists"):
-        sizing.centre([40 * NS], [30 * NS], [70 * NS, 70 * NS])
+        pick.centre([40 * NS], [30 * NS], [70 * NS, 70 * NS])
     with pytest.raises(SizingError, match="equal lists"):
-        sizing.centre([], [], [])
+        pick.centre([], [], [])
     # The scale is searched over 0.1 to 10: a balance at s = 0.11 is found, one at s = 0.09 is not.
-    assert sizing.centre([100 * NS], [10 * NS], [12 * NS]) == pytest.approx(0.11, rel=1e-9)
+    assert pick.centre([100 * NS], [10 * NS], [12 * NS]) == pytest.approx(0.11, rel=1e-9)
     with pytest.raises(SizingError, match="balances"):
-        sizing.centre([100 * NS], [8 * NS], [10 * NS])
+        pick.centre([100 * NS], [8 * NS], [10 * NS])
     with pytest.raises(SizingError, match="balances"):
-        sizing.centre([1 * NS], [10 * NS], [10.2 * NS])
+        pick.centre([1 * NS], [10 * NS], [10.2 * NS])
 
 
 # ---------------------------------------------------------------- worst
 
 def test_worst_in_both_orders():
     a, b = _row("ss_0c", margin=1 * NS), _row("ff_100c", margin=3 * NS)
-    assert sizing.worst([a, b], lambda r: r.margin) is a
-    assert sizing.worst([b, a], lambda r: r.margin) is a
+    assert pick.worst([a, b], lambda r: r.margin) is a
+    assert pick.worst([b, a], lambda r: r.margin) is a
     with pytest.raises(SizingError, match="no rows"):
-        sizing.worst([], lambda r: r.margin)
+        pick.worst([], lambda r: r.margin)
 
 
 # ---------------------------------------------------------------- input bias (rule 2)
@@ -139,17 +134,17 @@ def _deltas(fixed: tuple[float, float], rc_servo: tuple[float, float], replica: 
 
 def test_input_bias_fixed_better():
     # worst |delta|: fixed 0.02, rc_servo 0.05 (its sign negative)
-    assert sizing.pick_input_bias(_deltas(fixed=(0.01, -0.02), rc_servo=(-0.05, 0.005))) == "fixed"
+    assert pick.pick_input_bias(_deltas(fixed=(0.01, -0.02), rc_servo=(-0.05, 0.005))) == "fixed"
 
 
 def test_input_bias_rc_servo_better():
     # the same values swapped between the schemes: worst |delta| fixed 0.05, rc_servo 0.02
-    assert sizing.pick_input_bias(_deltas(fixed=(-0.05, 0.005), rc_servo=(0.01, -0.02))) == "rc_servo"
+    assert pick.pick_input_bias(_deltas(fixed=(-0.05, 0.005), rc_servo=(0.01, -0.02))) == "rc_servo"
 
 
 def test_input_bias_judges_the_worst_corner_not_the_first():
     # fixed is better at the first corner (0.001 < 0.03) but worse at the second (0.04 > 0.03)
-    assert sizing.pick_input_bias(_deltas(fixed=(0.001, 0.04), rc_servo=(0.03, 0.03))) == "rc_servo"
+    assert pick.pick_input_bias(_deltas(fixed=(0.001, 0.04), rc_servo=(0.03, 0.03))) == "rc_servo"
 
 
 # ---------------------------------------------------------------- stretch verdict
@@ -157,14 +152,14 @@ def test_input_bias_judges_the_worst_corner_not_the_first():
 def test_stretch_met():
     # 11 to 21 MHz at delta 0 and no delays: 45.45 ns < t_M < 47.62 ns
     rows = [_row("tt_27c", t_m=46.5 * NS), _row("ss_0c", t_m=46.0 * NS)]
-    assert sizing.stretch_verdict(rows)["verdict"] == "met"
+    assert pick.stretch_verdict(rows)["verdict"] == "met"
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_stretch_not_met_names_the_corner(order):
     rows = [_row("tt_27c", t_m=46.5 * NS), _row("ss_0c", t_m=45.0 * NS)]
     rows = [rows[i] for i in order]
-    verdict = sizing.stretch_verdict(rows)
+    verdict = pick.stretch_verdict(rows)
     assert verdict["verdict"] == "not met"
     assert "1 of 2 corners" in verdict["why"]
     assert "ss_0c" in verdict["why"]
@@ -173,15 +168,15 @@ def test_stretch_not_met_names_the_corner(order):
 
 def test_stretch_just_past_each_bound():
     lo, hi = window.bounds(11e6, 21e6, 0.0, 0.0, 0.0)
-    assert sizing.stretch_verdict([_row(t_m=lo * 1.001)])["verdict"] == "met"
-    assert sizing.stretch_verdict([_row(t_m=lo * 0.999)])["verdict"] == "not met"
-    assert sizing.stretch_verdict([_row(t_m=hi * 0.999)])["verdict"] == "met"
-    assert sizing.stretch_verdict([_row(t_m=hi * 1.001)])["verdict"] == "not met"
+    assert pick.stretch_verdict([_row(t_m=lo * 1.001)])["verdict"] == "met"
+    assert pick.stretch_verdict([_row(t_m=lo * 0.999)])["verdict"] == "not met"
+    assert pick.stretch_verdict([_row(t_m=hi * 0.999)])["verdict"] == "met"
+    assert pick.stretch_verdict([_row(t_m=hi * 1.001)])["verdict"] == "not met"
 
 
 def test_stretch_empty_window():
     # |delta| 0.05, t_r = t_d = 1 ns: 0.55/11 MHz + 1 ns = 51 ns lies above 0.95/21 MHz - 1 ns = 44.2 ns
-    verdict = sizing.stretch_verdict([_row(t_m=46.5 * NS, delta=-0.05, t_r=1 * NS, t_d=1 * NS)])
+    verdict = pick.stretch_verdict([_row(t_m=46.5 * NS, delta=-0.05, t_r=1 * NS, t_d=1 * NS)])
     assert verdict["verdict"] == "not met"
     assert "empty window" in verdict["why"]
 
@@ -189,7 +184,7 @@ def test_stretch_empty_window():
 # ---------------------------------------------------------------- least amplitude
 
 def _att() -> float:
-    return schmitt.attenuation(sizing.C_C, schmitt.input_capacitance(sizing.SCHMITT))
+    return schmitt.attenuation(pick.C_C, schmitt.input_capacitance(pick.SCHMITT))
 
 
 def test_least_amplitude_by_hand():
@@ -199,15 +194,15 @@ def test_least_amplitude_by_hand():
     att = _att()
     row = _row(t_m=45 * NS, t_r=1 * NS, t_d=2 * NS)
     expected = math.ceil(0.05 / att / 0.01 - 1e-6) * 0.01
-    assert sizing.least_amplitude(row, schmitt.Trips(0.55, 0.45), "fixed", 1.0) == pytest.approx(expected, abs=1e-6)
+    assert pick.least_amplitude(row, schmitt.Trips(0.55, 0.45), "fixed", 1.0) == pytest.approx(expected, abs=1e-6)
 
 
 def test_least_amplitude_grows_with_an_offset_centre():
     # Trips 0.60 and 0.50 V: the fixed bias at 0.5 V must reach 0.60 V, 100 mV at sin, and its
     # delta, not zero, must fit the window too.
     row = _row(t_m=45 * NS, t_r=1 * NS, t_d=2 * NS)
-    centred = sizing.least_amplitude(row, schmitt.Trips(0.55, 0.45), "fixed", 1.0)
-    offset = sizing.least_amplitude(row, schmitt.Trips(0.60, 0.50), "fixed", 1.0)
+    centred = pick.least_amplitude(row, schmitt.Trips(0.55, 0.45), "fixed", 1.0)
+    offset = pick.least_amplitude(row, schmitt.Trips(0.60, 0.50), "fixed", 1.0)
     assert offset > centred
     assert offset >= 0.1 / _att() - 1e-6
 
@@ -215,23 +210,23 @@ def test_least_amplitude_grows_with_an_offset_centre():
 def test_least_amplitude_outside_the_window_raises():
     # t_M = 20 ns is under (1/2)/16 MHz = 31.25 ns at any amplitude
     with pytest.raises(SizingError, match="tt_27c"):
-        sizing.least_amplitude(_row(t_m=20 * NS), schmitt.Trips(0.55, 0.45), "fixed", 1.0)
+        pick.least_amplitude(_row(t_m=20 * NS), schmitt.Trips(0.55, 0.45), "fixed", 1.0)
 
 
 # ---------------------------------------------------------------- the sizing file
 
 def test_write_sizing_reads_back(tmp_path):
     design = bias.Design()
-    pick = sizing.Pick(design, 1e6, [], "b", "fixed", 53, 25, [])
+    chosen = pick.Pick(design, 1e6, [], "b", "fixed", 53, 25, [])
     path = tmp_path / "sizing.toml"
-    sizing.write_sizing(pick, path)
+    pick.write_sizing(chosen, path)
     text = path.read_text()
-    assert text.splitlines()[0].startswith(sizing.GENERATOR)
-    sizes = sizing_file.load(path)
-    assert (sizes["clinv"]["n"].w, sizes["clinv"]["n"].l) == (design.wn, design.ln)
-    assert (sizes["clinv"]["lim"].w, sizes["clinv"]["lim"].l) == (design.wlim, design.llim)
+    assert text.splitlines()[0].startswith(pick.GENERATOR)
+    found = sizes.load(path)
+    assert (found["clinv"]["n"].w, found["clinv"]["n"].l) == (design.wn, design.ln)
+    assert (found["clinv"]["lim"].w, found["clinv"]["lim"].l) == (design.wlim, design.llim)
     # I_lim 0.2 uA is 200 nA
-    assert sizes["clinv"]["i_lim_na"] == pytest.approx(200.0)
+    assert found["clinv"]["i_lim_na"] == pytest.approx(200.0)
     block = tomllib.loads(text)["block"]
     assert (block["ic_units"], block["ref_units"]) == (53, 25)
     assert block["input_bias"] == "fixed"

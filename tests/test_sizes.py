@@ -1,12 +1,11 @@
-"""design/sizing.toml: read and checked, every fault in the file refused by name."""
 import re
 from pathlib import Path
 
 import pytest
 
-from osslinkcells import sizing
+from osslinkcells import sizes
 from osslinkcells.primitives.mos import MosSize
-from osslinkcells.sizing import SizingError
+from osslinkcells.sizes import SizingError
 
 CASE = Path(__file__).resolve().parent / "cases" / "sizing_unequal.toml"
 GOOD = CASE.read_text()
@@ -14,12 +13,12 @@ N_LINE = 'n = { model = "nfet_01v8_lvt", w = 0.84, l = 0.5, fingers = 2 }'
 
 
 def test_design_sizing_loads():
-    sizes = sizing.load()
-    assert set(sizes) == {"inv", "clinv", "nor2", "schmitt", "dff"}
+    found = sizes.load()
+    assert set(found) == {"inv", "clinv", "nor2", "schmitt", "dff"}
     for cell, devices in (("inv", ("n", "p")), ("clinv", ("n", "p", "lim")), ("nor2", ("n", "p"))):
         for name in devices:
-            assert isinstance(sizes[cell][name], MosSize)
-    assert sizes["clinv"]["i_lim_na"] > 0
+            assert isinstance(found[cell][name], MosSize)
+    assert found["clinv"]["i_lim_na"] > 0
 
 
 def test_case_file_values(case_sizes):
@@ -31,17 +30,22 @@ def test_case_file_values(case_sizes):
 def _load(tmp_path, text):
     path = tmp_path / "sizing.toml"
     path.write_text(text)
-    return sizing.load(path)
+    return sizes.load(path)
 
 
-def test_missing_file(tmp_path):
+# Both readers share one parse of the file.
+@pytest.mark.parametrize("read", [sizes.load, sizes.block])
+def test_missing_file(tmp_path, read):
     with pytest.raises(SizingError, match="missing"):
-        sizing.load(tmp_path / "none.toml")
+        read(tmp_path / "none.toml")
 
 
-def test_not_toml(tmp_path):
+@pytest.mark.parametrize("read", [sizes.load, sizes.block])
+def test_not_toml(tmp_path, read):
+    path = tmp_path / "sizing.toml"
+    path.write_text(GOOD.replace("[clinv]", "[clinv"))
     with pytest.raises(SizingError, match="not valid TOML"):
-        _load(tmp_path, GOOD.replace("[clinv]", "[clinv"))
+        read(path)
 
 
 def test_cell_table_missing(tmp_path):
@@ -61,13 +65,13 @@ def test_w_as_text(tmp_path):
         _load(tmp_path, GOOD.replace(N_LINE, N_LINE.replace("w = 0.84", 'w = "0.84"')))
 
 
-# R11: 0.415 um per finger refused in the file as by the generator; 0.42 read.
+# 0.415 um per finger refused in the file as by the generator; 0.42 read.
 def test_w_under_model_bin(tmp_path):
     with pytest.raises(SizingError, match="0.415") as error:
         _load(tmp_path, GOOD.replace(N_LINE, N_LINE.replace("w = 0.84", "w = 0.415")))
     assert "[inv] n" in str(error.value)
-    sizes = _load(tmp_path, GOOD.replace(N_LINE, N_LINE.replace("w = 0.84", "w = 0.42")))
-    assert sizes["inv"]["n"].w == 0.42
+    found = _load(tmp_path, GOOD.replace(N_LINE, N_LINE.replace("w = 0.84", "w = 0.42")))
+    assert found["inv"]["n"].w == 0.42
 
 
 @pytest.mark.parametrize("value", ["0", "-1", "true"])
@@ -83,7 +87,7 @@ def test_i_lim_small_positive(tmp_path):
 # ---- [block]: C1/C2's unit count and size for the cap array ----
 
 def test_block_reads_the_committed_file():
-    found = sizing.block()
+    found = sizes.block()
     assert isinstance(found["c_units"], int) and found["c_units"] >= 1
     assert found["c_unit_w"] > 0 and found["c_unit_l"] > 0
 
@@ -93,15 +97,9 @@ def test_block_reads_the_committed_file():
     ("[block]\nc_units = 0\nc_unit_w = 2.0\nc_unit_l = 2.0\n", "c_units"),
     ("[block]\nc_units = 2.5\nc_unit_w = 2.0\nc_unit_l = 2.0\n", "whole number"),
     ("[block]\nc_units = 5\nc_unit_w = \"2\"\nc_unit_l = 2.0\n", "c_unit_w"),
-    ("[block\n", "not valid TOML"),
 ])
 def test_block_refuses_bad_tables(tmp_path, text, word):
     path = tmp_path / "sizing.toml"
     path.write_text(text)
-    with pytest.raises(sizing.SizingError, match=re.escape(word)):
-        sizing.block(path)
-
-
-def test_block_missing_file(tmp_path):
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.block(tmp_path / "none.toml")
+    with pytest.raises(SizingError, match=re.escape(word)):
+        sizes.block(path)

@@ -1,5 +1,3 @@
-"""design/sizing.toml: the one place where sizes live; it feeds both the
-netlist templates and the layout generators (architecture, section 4)."""
 from __future__ import annotations
 
 import tomllib
@@ -19,15 +17,27 @@ class SizingError(ValueError):
     """The sizing file is missing, not TOML, or lacks or garbles a size."""
 
 
-def load(path: Path | str = SIZING) -> dict:
-    """Read and check the sizing file: every device a model, W, L and a finger count."""
-    path = Path(path)
+def _data(path: Path) -> dict:
+    """The sizing file's tables, parsed; a missing file or one not TOML raises."""
     if not path.is_file():
         raise SizingError(f"sizing file {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
+
+
+def _positive(path: Path, cell: str, name: str, value):
+    """value when a positive number (not a bool); else raises."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise SizingError(f"{path}: [{cell}] {name} must be a positive number, got {value!r}")
+    return value
+
+
+def load(path: Path | str = SIZING) -> dict:
+    """Read and check the sizing file: every device a model, W, L and a finger count."""
+    path = Path(path)
+    data = _data(path)
     sizes: dict = {}
     for cell, (devices, numbers) in NEEDS.items():
         table = data.get(cell)
@@ -47,10 +57,7 @@ def load(path: Path | str = SIZING) -> dict:
                 raise SizingError(f"{path}: [{cell}] {name}: {error}") from error
             sizes[cell][name] = size
         for name in numbers:
-            value = table.get(name)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise SizingError(f"{path}: [{cell}] {name} must be a positive number, got {value!r}")
-            sizes[cell][name] = float(value)
+            sizes[cell][name] = float(_positive(path, cell, name, table.get(name)))
     return sizes
 
 
@@ -61,20 +68,12 @@ def block(path: Path | str = SIZING) -> dict:
     """The block-level picks of the sizing file's [block] table that the
     layout needs now: C1/C2's unit count and unit size (um)."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"sizing file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
-    table = data.get("block")
+    table = _data(path).get("block")
     if not isinstance(table, dict):
         raise SizingError(f"sizing file {path} has no [block] table")
     found = {}
     for name, kind in BLOCK_NUMBERS.items():
-        value = table.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise SizingError(f"{path}: [block] {name} must be a positive number, got {value!r}")
+        value = _positive(path, "block", name, table.get(name))
         if kind is int and value != int(value):
             raise SizingError(f"{path}: [block] {name} must be a whole number, got {value!r}")
         found[name] = kind(value)

@@ -1,12 +1,3 @@
-"""The kit's passive values, read from its model files (design review, R6):
-sheet resistance and temperature coefficients of res_high_po and
-res_xhigh_po, and the MIM capacitor's area capacitance and edge bias, each at
-the kit's nominal, high and low corners. Nothing here is retyped from the kit.
-
-The kit writes each corner value as `.param NAME = {A+corner_factor*B} + ...`
-with corner_factor = 1 inside its corner libraries: A is the nominal value and
-A + B the value at that corner (the `+ ...` tail is Monte Carlo, zero here).
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -16,7 +7,7 @@ from pathlib import Path
 
 import sympy
 
-from ..tech.layers import kit_root
+from .layers import kit_root
 
 CONTINUOUS = Path("libs.tech/combined/continuous")
 CORNERS = ("nom", "high", "low")
@@ -165,7 +156,7 @@ def gate_cap_per_um2(model: str) -> float:
 
 # ---------------------------------------------------------------- a resistor as the kit models it
 # Its body and heads: the subckt's own .param block and resistor lines, read from
-# models_resistors.spice and evaluated with sympy (design review, R6: not retyped).
+# models_resistors.spice and evaluated with sympy, not retyped.
 # Monte Carlo terms are zero at a corner; the voltage terms of res_xhigh_po's
 # body are taken at zero volts (a bias resistor carries a few hundred mV).
 
