@@ -1,9 +1,7 @@
 {# Rendered to build/benches/comp_cap.sp by osslinkcells.primitives.library (the cell list lives there). #}
 comp_cap bench: each common-centroid array's capacitance ratio after extraction
 * Rendered by osslinkcells.primitives.library from benches/comp_cap.sp.j2.
-* A 1 MHz test voltage on one top plate at a time, every other net at AC
-* ground: C = Im(I) / (2 pi f). The figure is C2/C1 over its design ratio
-* (unit counts), as an error in %.
+* 1 MHz on one top plate at a time, C = Im(I) / (2 pi f)
 vdd vdd 0 {vdd}
 {% for c in cells %}
 v1_{{ c.name }} t1_{{ c.name }} 0 dc 0 ac 1

@@ -1,9 +1,7 @@
 {# Rendered to build/benches/comp_mirror.sp by osslinkcells.primitives.library (the cell list lives there). #}
 comp_mirror bench: each current mirror's ratio error at its design current
 * Rendered by osslinkcells.primitives.library from benches/comp_mirror.sp.j2.
-* A bench current into the diode-connected reference (in), the output held at
-* vdd/2 by a source that measures its current; source and ring at their rail.
-* Figure: ratio error in % = (I_out / (N_out / N_ref * I_in) - 1) * 100.
+* current into in, out held at vdd/2
 vdd vdd 0 {vdd}
 {% for c in cells %}
 {% if c.polarity == "p" %}

@@ -1,10 +1,7 @@
 {# Rendered to build/benches/comp_pair.sp by osslinkcells.primitives.library (the cell list lives there). #}
 comp_pair bench: each matched pair's offset
 * Rendered by osslinkcells.primitives.library from benches/comp_pair.sp.j2.
-* Both sides diode-connected (g1 = d1, g2 = d2), each fed the same bench
-* current; the offset is v(g1) - v(g2) in mV. Under the spec row's samples,
-* signoff draws fixed-seed mismatch; at a corner without mismatch it is the
-* systematic offset of the layout.
+* both sides diode-connected, equal currents
 vdd vdd 0 {vdd}
 {% for c in cells %}
 {% if c.polarity == "p" %}

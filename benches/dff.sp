@@ -1,8 +1,5 @@
 dff bench: clock to q, q held through clk's rise, and the setup time
-* clk and d come from inv drivers like the one under test, so their edges are
-* a gate's, as ph_tr's (from the NOR) and bpsk_b's (from an inv) are in the
-* block (architecture, section 2, signal path); q drives one inv input.
-* Each driver inverts its source: clk = not ack, d = not ad.
+* drivers invert: clk = not ack, d = not ad
 vdd vdd 0 {vdd}
 vck ack 0 0
 vd ad 0 0
@@ -18,18 +15,13 @@ let vtop = v(vdd)
 let vhalf = vtop / 2
 set vtop = "$&vtop"
 set vhalf = "$&vhalf"
-* clk rises at 5, 25, 45, 65 ns and falls at 15, 35, 55, 75 ns (source edges of 0.1 ns).
+* clk: rises 5, 25, 45, 65 ns; falls 15, 35, 55, 75 ns
 alter @vck[pwl] = [ 0 $vtop 5n $vtop 5.1n 0 15n 0 15.1n $vtop 25n $vtop 25.1n 0 35n 0 35.1n $vtop 45n $vtop 45.1n 0 55n 0 55.1n $vtop 65n $vtop 65.1n 0 75n 0 75.1n $vtop ]
 
-* Part 1. d: 1 until 20 ns (the fall at 15 ns loads q = 1); 0 from 20 ns, so
-* that at the rise at 25 ns the master takes 0 while the slave holds 1; while
-* clk is high d pulses to 1 (27 to 30 ns), and the master follows it while the
-* slave must not; the fall at 35 ns takes d = 0 (q falls). Then the same the
-* other way round: d = 1 from 40 ns, 0 from 47 to 50 ns, the fall at 55 ns
-* takes 1 (q rises).
+* clock to q and hold: d pulses while clk is high
 alter @vd[pwl] = [ 0 0 20n 0 20.1n $vtop 27n $vtop 27.1n 0 30n 0 30.1n $vtop 40n $vtop 40.1n 0 47n 0 47.1n $vtop 50n $vtop 50.1n 0 ]
 tran 5p 65n
-* Clock to q, vdd/2 to vdd/2, at the falls of 35 ns (q falls) and 55 ns (q rises).
+* clock to q at the falls of 35 and 55 ns
 meas tran t_ck2 when v(clk)=$vhalf fall=2
 meas tran t_q_f when v(q)=$vhalf fall=1 td=33n
 meas tran t_ck3 when v(clk)=$vhalf fall=3
@@ -37,10 +29,7 @@ meas tran t_q_r when v(q)=$vhalf rise=1 td=53n
 let t_cq_fall_ns = (t_q_f - t_ck2) * 1e9
 let t_cq_rise_ns = (t_q_r - t_ck3) * 1e9
 print t_cq_rise_ns t_cq_fall_ns
-* q must hold through clk's rise and while clk is high: the largest |q - q before
-* the rise| from the clock source's rising edge to its falling edge, over the
-* window 25 to 35 ns (q = 1 held) and 45 to 55 ns (q = 0 held); clk itself
-* lags its source by the driver's delay, so q's answer to the fall lies after.
+* q held while clk is high
 meas tran q_hi find v(q) at=25n
 meas tran q_lo find v(q) at=45n
 let dq_hi = abs(v(q) - q_hi)
@@ -50,20 +39,9 @@ meas tran g_lo max dq_lo from=45n to=55n
 let rise_glitch_mv = 1000 * (g_hi + g_lo + abs(g_hi - g_lo)) / 2
 print rise_glitch_mv
 
-* Part 2. Setup time: the least time from d crossing vdd/2 to clk falling
-* through vdd/2 that still captures d, for d rising and for d falling, each
-* with its own search, both in the same runs. d is 0 from the start (the fall
-* at 15 ns loads q = 0), rises s_r before the fall at 35 ns (caught: q > vdd/2
-* at 44 ns), stays 1 through the fall at 55 ns (q = 1 again whatever happened
-* at 35 ns) and falls s_f before the fall at 75 ns (caught: q > vdd/2 at 64 ns
-* and q < vdd/2 at 85 ns); s_r and s_f are between the sources' edges.
-* The search: s = 5 ns first, which must capture both ways, else no figure is
-* printed (architecture, section 6; design review R9); s = -7.8 ns, d moving
-* 7.8 ns after the fall, which must capture neither way, else there is no
-* bracket and no figure; then bisection of each bracket. Its 12.8 ns halve to
-* 0.05 ns in eight steps, every point on the 5 ps grid (an edge time off it can
-* stop ngspice's transient at the edge with "timestep too small"): ten
-* transients here, eleven in the deck.
+* set-up search, d rising and falling
+* Every point stays on the 5 ps grid: an edge time off it can stop ngspice's
+* transient at the edge with "timestep too small".
 set r_hi = 5e-9
 set r_lo = -7.8e-9
 set f_hi = 5e-9

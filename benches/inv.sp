@@ -1,6 +1,5 @@
 inv bench: trip voltage and delay into a fanout of two
-* The input edge comes from an inv like the one under test, so its slope is a
-* gate's, not the source's; the load is two inv inputs (fanout of two).
+* driven by an inv, fanout of two
 vdd vdd 0 {vdd}
 vin a 0 0
 xdrv a in vdd 0 inv
@@ -15,11 +14,10 @@ let vtop = v(vdd)
 let vhalf = vtop / 2
 set vtop = "$&vtop"
 set vhalf = "$&vhalf"
-* Trip voltage: the input at which out crosses vdd/2, the dut's own input
-* swept (the driver's output follows a, so sweep a and read in).
+* trip voltage
 dc vin 0 $vtop 1m
 meas dc v_trip_v find v(in) when v(out)=$vhalf rise=1
-* Delays at vdd/2 to vdd/2: in rising gives out falling (t_phl), and back.
+* delays
 alter @vin[pwl] = [ 0 0 10n 0 10.1n $vtop 30n $vtop 30.1n 0 ]
 tran 5p 50n
 meas tran t_in_r when v(in)=$vhalf rise=1

@@ -1,9 +1,7 @@
 {# Rendered to build/benches/prim_res.sp by osslinkcells.primitives.library (the cell list lives there). #}
 prim_res bench: each poly resistor cell against the same kit devices in the schematic
 * Rendered by osslinkcells.primitives.library from benches/prim_res.sp.j2.
-* 1 uA into r0, r1 and b grounded, for the cell (extracted under signoff) and for
-* a chain of the same kit devices beside it, at the same corner and temperature;
-* the figure is the ratio of their resistances.
+* 1 uA into the cell and into a chain of its kit devices
 vdd vdd 0 {vdd}
 {% for c in cells %}
 i_{{ c.name }} 0 a_{{ c.name }} 1u

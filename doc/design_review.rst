@@ -46,7 +46,7 @@ First round
      - The benches as first planned ran 550 to 785 transients; one corner's range deck passed signoff's 30-minute limit.
      - serious
      - A budget by count: at most 350 transients a bpsk_demod run; range by end-check and bisection, amplitude from the predicted edge.
-     - doc/runs.md: one 64-bit transient timed on the extracted block, each run's transient count and wall time.
+     - "Runs": one 64-bit transient timed on the extracted block, each run's transient count and wall time.
      - Open: no block to time (osslinkcells:study:runs_timing).
    * - R4
      - I_c at 4x width never breaks power_uw <= 10; a margin on unlabelled nets voids a fault run; a half-sized C2 must still build.
@@ -88,8 +88,8 @@ First round
      - Abutment pairs as separate cells: 110 to 440 cells, past the time budget.
      - minor
      - One sweep cell per primitive, its schematic from the same island list.
-     - signoff/primitives.toml's wall time and cell count in doc/runs.md.
-     - Answered: one sweep cell per primitive (doc/runs.md).
+     - signoff/primitives.toml's wall time and cell count in "Runs".
+     - Answered: one sweep cell per primitive ("Runs").
    * - R11
      - An LVT finger under 0.42 um has no model bin; every run fails.
      - minor
@@ -119,7 +119,7 @@ Second review of the plan
    * - 1
      - The bit counter reports no error while the block trips on every half-cycle (t_M = 33 ns at 11 MHz: the sample at 0.75T sees the right data).
      - serious
-     - In link, range and amplitude, every ph_tr fall without a flip and every flip without exactly one fall is also an error (benches/README.md, "Bit counting").
+     - In link, range and amplitude, every ph_tr fall without a flip and every flip without exactly one fall is also an error ("Benches", "Bit counting").
      - tests/test_protocol.py on a behavioural stand-in.
      - Partly answered: protocol.count_errors and link_post.py. Open: range and amplitude (osslinkcells:bench:bit_counting).
    * - 2
@@ -164,7 +164,7 @@ Second round: the frequency-tracking bias
      - A 100 us supply ramp at eleven corners and under the start-up fault passes the cells configuration's budget about fourfold.
      - serious
      - In CI the 100 us ramp at the slowest corner only; the cells configuration counted in carrier periods, under 20,000.
-     - doc/runs.md: the cells run's carrier periods and wall time.
+     - "Runs": the cells run's carrier periods and wall time.
      - Open (osslinkcells:budget:cells_periods).
    * - S5
      - One MIM unit of five is 18 % of C_tot: the MIM counts cannot be the 2 % step.

@@ -1,6 +1,3 @@
-"""benches/stimulus.py: the pattern, the include it writes, and a second
-simulation of that include in ngspice (the carrier's sign per half-cycle
-against protocol.py's senses)."""
 from __future__ import annotations
 
 import importlib.util
@@ -31,7 +28,7 @@ def test_pattern_has_flips_back_to_back_and_runs():
     body = bits[len(stimulus.PREAMBLE):]
     assert len(body) == stimulus.PATTERN_BITS
     flips = protocol.flips(body)
-    assert any(b - a == 1 for a, b in zip(flips, flips[1:])), "two flips one period apart (R2)"
+    assert any(b - a == 1 for a, b in zip(flips, flips[1:])), "two flips one period apart"
     longest = max(len(run) for run in "".join(map(str, body)).replace("10", "1 0").replace("01", "0 1").split())
     assert longest >= 4, "a long run of equal bits"
 

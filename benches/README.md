@@ -11,9 +11,17 @@ configuration that names the bench. Every run uses one thread
 | clinv.sp | signoff/cells.toml | v_m_v, t_recover_ns | clinv with one inv load; vbias from a diode-connected pfet_01v8_lvt of the limiter's size fed by i_lim_na (design/sizing.toml); V_M by a DC sweep of in; recovery from a 0.5 ns fall of in to out rising through vdd/2 |
 | inv.sp | signoff/cells.toml | v_trip_v, t_phl_ns, t_plh_ns | inv driven by an inv, loaded by two inv inputs; trip by a DC sweep; delays vdd/2 to vdd/2 |
 | nor2.sp | signoff/cells.toml | v_trip_v, t_phl_a_ns, t_plh_a_ns, t_phl_b_ns, t_plh_b_ns | inputs from invs, y loaded by two inv inputs and 3 fF (an ideal capacitor for the DFF clock and wiring) |
-| schmitt.sp | signoff/cells.toml | v_h_v, v_l_v, hysteresis_mv, delta, delta_drift, t_high_ns, t_low_ns | trip points from a 1 ms triangle on sin; delta at 16 MHz, 400 mV at vin through an ideal 1 pF, sin biased by an ideal 10 MOhm low-pass from bpsk (the planned servo), read over 16 periods after 40 us |
-| dff.sp | signoff/cells.toml | t_cq_rise_ns, t_cq_fall_ns, rise_glitch_mv, t_setup_ns | clock and data from invs, q loaded by one inv; set-up by a bisection to 0.05 ns in 11 transients that prints nothing when its start fails |
-| prim_mos.sp.j2, prim_mim.sp.j2, comp_*.sp.j2 | signoff/primitives.toml | ratios, offsets | rendered to build/benches by osslinkcells.primitives.library with every primitive cell |
+| schmitt.sp | signoff/cells.toml | v_h_v, v_l_v, hysteresis_mv, delta, delta_drift, t_high_ns, t_low_ns | trip points from a 1 ms triangle on sin; delta at 16 MHz, 400 mV at vin through an ideal 1 pF, sin biased by an ideal 10 MOhm low-pass from bpsk (the planned servo), read over 16 periods after 40 us; delta_drift is delta less the same over 16 periods from 30 us, and shows whether the bias had settled; steps of at most 0.5 ns read delta within 0.0003 of 0.1 ns steps (tt 27 C) |
+| dff.sp | signoff/cells.toml | t_cq_rise_ns, t_cq_fall_ns, rise_glitch_mv, t_setup_ns | clock and data from invs, q loaded by one inv; q held while clk is high (rise_glitch_mv); set-up by a bisection to 0.05 ns in 11 transients, from s = 5 ns, which must capture both ways, and s = -7.8 ns, which must capture neither, else no bracket and no figure |
+| prim_mos.sp.j2 | signoff/primitives.toml | CELL_id_ratio | drain current of each MOS cell over the same kit device line in the schematic, V_GS 0.6 V, V_DS vdd/2 |
+| prim_mim.sp.j2 | signoff/primitives.toml | CELL_c_ratio | capacitance of each MIM cell over the kit device line's, 1 MHz on the top plate |
+| prim_res.sp.j2 | signoff/primitives.toml | CELL_r_ratio | resistance of each poly resistor cell at 1 uA over a chain of the same kit devices, same corner and temperature |
+| comp_mirror.sp.j2 | signoff/primitives.toml | CELL_err_pct | a bench current into the diode-connected reference, out held at vdd/2 by a source that measures its current: (I_out / (N_out / N_ref * I_in) - 1) * 100 |
+| comp_pair.sp.j2 | signoff/primitives.toml | CELL_offset_mv | both sides diode-connected, each fed the same current: v(g1) - v(g2); under a row's samples signoff draws fixed-seed mismatch, elsewhere it is the layout's systematic offset |
+| comp_cap.sp.j2 | signoff/primitives.toml | CELL_ratio_err_pct | 1 MHz on one top plate at a time, every other net at AC ground, C = Im(I) / (2 pi f); C2/C1 over the unit-count ratio, as an error in % |
+
+The primitive benches are templates: osslinkcells.primitives.library renders
+them to build/benches with every primitive cell of its list.
 
 Both decks read the sizes as parameters from build/netlist/sizing.spice
 (`make netlists`), so a bench's bias device follows the sizing.

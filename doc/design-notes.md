@@ -48,7 +48,36 @@ So the plain low-pass servo ("osslinkcells: architecture", section 2, quantizer
 and its input bias, which names bpsk_b) takes bpsk. A resistor low-pass has a
 loop gain of about vdd/(pi A) (about 0.8 at 400 mV), so it roughly halves the
 centre's offset rather than removing it; the hand analysis gives its delta per
-corner (docs/analysis.md, input bias and delta).
+corner ("Hand analysis", input bias and delta).
+
+## Senses, bit mapping and latency
+
+osslinkcells/protocol.py holds these once; the stimulus writer, the bit
+counter and the link post script read them from there, and the behavioural
+Verilog model will.
+
+- The carrier: one bit per carrier period T; bit 1 is phase 0 (the period
+  starts with its positive half), bit 0 is phase pi. A change of bit flips the
+  phase at the period boundary, where the carrier crosses zero, so the last
+  half of the old period and the first half of the new one have the same sign
+  and merge into one stretched half of length T. It has the sign of the new
+  bit's first half.
+- The quantizer: the Schmitt inverts (bpsk is high while sin is low), so
+  bpsk_b is in phase with sin. C1 (out_1) is charged while bpsk is high, C2
+  (out_2) while bpsk is low.
+- The decision: ph_tr idles high and falls t_M into a stretched half; the DFF
+  samples bpsk_b on that falling edge, so data is the level of bpsk_b during
+  the stretched half, which is the new bit. data changes only on bit changes.
+- Latency: the new bit is captured t_M - T/2 + t_d into its period, before
+  the middle of the next (t_M < (1 - delta) T - t_d), so data sampled at
+  SAMPLE_AT of bit k's period is bit k (LATENCY_BITS = 0).
+- Judged periods: the bit counter leaves the first PREAMBLE_PERIODS periods of
+  a run unjudged, a fixed count and never a point chosen per run: the first
+  half-cycle is set by the Schmitt's initial state (at review a ph_tr fall in
+  period 0 at ss_0c, 13.19 MHz, was counted as an error). Data is judged from
+  the first flip after them, since the DFF's state before it is not defined.
+  The count is the stimulus's preamble today; it becomes the settled point of
+  the reference's power-up bench when that bench exists.
 
 ## Ring check: what a ring must be
 
