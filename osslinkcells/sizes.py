@@ -8,7 +8,7 @@ from .primitives.mos import MosSize
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
 
-# What each cell needs from the file: its devices, and any plain numbers.
+# Devices and numbers per cell
 NEEDS = {"inv": (("n", "p"), ()), "clinv": (("n", "p", "lim"), ("i_lim_na",)), "nor2": (("n", "p"), ()),
          "schmitt": (("n1", "n2", "n3", "p1", "p2", "p3"), ()), "dff": (("n", "p"), ())}
 
@@ -65,8 +65,7 @@ BLOCK_NUMBERS = {"c_units": int, "c_unit_w": float, "c_unit_l": float}
 
 
 def block(path: Path | str = SIZING) -> dict:
-    """The block-level picks of the sizing file's [block] table that the
-    layout needs now: C1/C2's unit count and unit size (um)."""
+    """C1/C2's unit count and unit size (um) from the sizing file's [block] table."""
     path = Path(path)
     table = _data(path).get("block")
     if not isinstance(table, dict):

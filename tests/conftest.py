@@ -32,9 +32,7 @@ def kit_text():
 
 @pytest.fixture(scope="session")
 def kit_pairs() -> dict[str, tuple[int, int]]:
-    """name.purpose -> (layer, datatype), parsed here with a regular expression,
-    not with the ElementTree reader of osslinkcells.tech.layers, so a layer test
-    does not compare the code with itself. PDK_ROOT unset fails, never skips."""
+    """name.purpose -> (layer, datatype) by a regular expression, apart from tech.layers' reader; PDK_ROOT unset fails."""
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set: the tests need the sky130A kit"
     text = (Path(root) / LYP).read_text()
@@ -99,8 +97,7 @@ def gates_of(region):
 
 @pytest.fixture(scope="session")
 def fingers_read_back(region):
-    """Assert that a read-back device has `fingers` gates of W and L side by side,
-    cutting its diffusion into fingers + 1 source and drain regions."""
+    """Assert `fingers` gates of W and L side by side, cutting the diffusion into fingers + 1 regions."""
     def check(layout, top, w: float, l: float, fingers: int) -> None:
         gates = list((region(layout, top, "poly.drawing") & region(layout, top, "diff.drawing")).each())
         assert len(gates) == fingers
@@ -144,8 +141,7 @@ def ports_on_met1(read_back, port_on_metal):
 
 @pytest.fixture(scope="session")
 def ports_labelled(kit_pairs, port_on_metal):
-    """Assert that a drawn cell has exactly `ports`, each drawn on one of `metals`, and that
-    label_ports labels each once in the top cell on the label purpose of its metal."""
+    """Assert exactly `ports`, each on one of `metals` and labelled once in the top cell by label_ports."""
     def check(cell, ports, metals) -> None:
         assert set(cell.ports) == set(ports)
         cell.label_ports()
@@ -166,7 +162,7 @@ def ports_labelled(kit_pairs, port_on_metal):
 
 
 def _subckt(text: str, name: str) -> tuple[list[str], dict[str, dict]]:
-    """(ports, devices) of the one subckt `name`: device name (upper case) -> d, g, s, b, model, W, L, m."""
+    """(ports, devices) of the one subckt `name`: device name (upper case) -> d, g, s, b, model, W, L, mult, m."""
     lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
     heads = [i for i, words in enumerate(lines) if words[0].lower() == ".subckt"]
     assert len(heads) == 1 and lines[heads[0]][1] == name
@@ -176,7 +172,8 @@ def _subckt(text: str, name: str) -> tuple[list[str], dict[str, dict]]:
         assert words[0].upper().startswith("X"), f"not a subcircuit device: {words}"
         values = dict(word.split("=", 1) for word in words[6:])
         devices[words[0].upper()] = {"d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
-                                     "W": float(values["W"]), "L": float(values["L"]), "m": int(values["m"])}
+                                     "W": float(values["W"]), "L": float(values["L"]), "mult": int(values["mult"]),
+                                     "m": int(values["m"])}
     return lines[heads[0]][2:], devices
 
 

@@ -1,8 +1,3 @@
-"""The time threshold's bias (architecture, section 2, "Time threshold and
-bias"; design review, R6): the solvers against hand calculations on made-up
-devices, the senses of V_M, scheme (b) against (a) on the committed fit, the
-resistor's temperature law by hand with the kit's coefficients, and the
-inputs that must be refused."""
 from __future__ import annotations
 
 import math

@@ -1,7 +1,3 @@
-"""The common-centroid unit-cap array (architecture, section 4; design review,
-R4): place() puts every capacitor's centroid on the grid's centre inside a
-full ring of dummies; draw() and subckt() hold the same unit counts, also with
-C2 at half of C1's units."""
 from __future__ import annotations
 
 import re
@@ -11,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from osslinkcells import sizes as sizing
+from osslinkcells import sizes
 from osslinkcells.composites import cap_array as ca
 from osslinkcells.composites.cap_array import DUMMY, ArraySize
 from osslinkcells.layout import LayoutError, new_layout, write_gds
@@ -27,8 +23,7 @@ def _centroid(grid, name):
     return Fraction(sum(r for r, _ in at), len(at)), Fraction(sum(c for _, c in at), len(at))
 
 
-# Equal counts, C2 at half of C1 (5 and 2), C2 a single unit, a count past 2 units,
-# two caps given in both orders, three capacitors, and one large pair of the I_c mirror's size.
+# Equal, half, single, both orders, three capacitors, and a large pair
 COUNTS = [
     (("C1", 5), ("C2", 5)),
     (("C1", 5), ("C2", 2)),
@@ -108,8 +103,7 @@ def _region(layout, top, kit_pairs, name):
 
 
 def _units_per_port(layout, top, kit_pairs):
-    """capm under each labelled met4 net: the port's merged met4 piece (bus, tracks,
-    stubs and plates are one piece) and the via3 joining it to a capm."""
+    """The count of capm reached by via3 from each labelled met4 net, and all the capm."""
     met4 = _region(layout, top, kit_pairs, "met4.drawing")
     capm = _region(layout, top, kit_pairs, "capm.drawing")
     via3 = _region(layout, top, kit_pairs, "via3.drawing")
@@ -165,8 +159,7 @@ def test_top_plates_on_met4_only_and_dummies_shorted(tmp_path, kit_pairs):
     via3 = _region(layout, cell, kit_pairs, "via3.drawing")
     met4 = _region(layout, cell, kit_pairs, "met4.drawing")
     landing = via3 - capm
-    # Each dummy's plate is its own met4 piece on a via3 off the capm; the two
-    # capacitors' nets are the two pieces touching no landing.
+    # Dummy plates on landings; two capacitor nets left
     shorted = [p for p in met4.each() if not landing.interacting(db.Region(p)).is_empty()]
     grid = ca.place(size.counts)
     assert len(shorted) == sum(v is DUMMY for row in grid for v in row)
@@ -199,7 +192,7 @@ def test_draw_refuses(size, why):
 
 
 def test_build_from_the_sizing(tmp_path):
-    block = sizing.block()
+    block = sizes.block()
     written = ca.build(tmp_path / "gds", tmp_path / "netlist")
     names = sorted(Path(p).name for p in written)
     assert names == ["cap_array.gds", "cap_array.spice", "cap_array_c2_half.gds", "cap_array_c2_half.spice"]

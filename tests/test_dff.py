@@ -13,9 +13,7 @@ def _sizes(nw, nl, pw, pl, fingers=1):
     return {"n": MosSize("nfet_01v8_lvt", nw, nl, fingers), "p": MosSize("pfet_01v8_lvt", pw, pl, fingers)}
 
 
-# The design's sizes, and two sets with n and p unequal in W, the second the
-# first's swap, and L apart from W, so a mix-up of n and p or of W and L fails
-# one of them. (The drawing needs one L for both; see test_refuses_unequal_lengths.)
+# Unequal n and p and their swap, L apart from W: a mix-up fails one
 SIZES = {
     "unequal": _sizes(0.5, 0.4, 0.84, 0.4),
     "swapped": _sizes(0.84, 0.4, 0.5, 0.4),
@@ -64,9 +62,9 @@ KINDS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p"}
 
 
 def _parse(subckt, text):
-    """(ports, devices) of the dff subckt: a device is (name, kind 'n'/'p', d, g, s, b, W, L, m)."""
+    """(ports, devices) of the dff subckt: a device is (name, kind 'n'/'p', d, g, s, b, W, L, mult, m)."""
     ports, devices = subckt(text, "dff")
-    return ports, [(name, KINDS[v["model"]], v["d"], v["g"], v["s"], v["b"], v["W"], v["L"], v["m"])
+    return ports, [(name, KINDS[v["model"]], v["d"], v["g"], v["s"], v["b"], v["W"], v["L"], v["mult"], v["m"])
                    for name, v in devices.items()]
 
 
@@ -74,12 +72,12 @@ def test_template_ports_devices_and_sizes(sizes, subckt):
     ports, devices = _parse(subckt, render.render("dff", {"dff": sizes}))
     assert ports == dff.PORTS
     assert len(devices) == DEVICES
-    for name, kind, d, g, s, b, w, l, m in devices:
-        assert (w, l, m) == (pytest.approx(sizes[kind].w), pytest.approx(sizes[kind].l), sizes[kind].fingers), name
+    for name, kind, d, g, s, b, w, l, mult, m in devices:
+        fingers = sizes[kind].fingers
+        assert (w, l, mult, m) == (pytest.approx(sizes[kind].w), pytest.approx(sizes[kind].l), fingers, fingers), name
         assert b == {"n": "vss", "p": "vdd"}[kind], f"{name}: body on {b}"
     assert sum(1 for dev in devices if dev[1] == "n") == DEVICES // 2
-    # Transmission gates: devices with neither end on a rail, an nfet and a pfet
-    # between the same two nets, on gates of the two clock phases.
+    # Transmission gates: an nfet and a pfet off the rails, on opposite phases
     gates = {}
     for name, kind, d, g, s, *_ in devices:
         if {d, s} & {"vdd", "vss"}:
@@ -90,19 +88,8 @@ def test_template_ports_devices_and_sizes(sizes, subckt):
         assert set(pair) == {"n", "p"} and {pair["n"], pair["p"]} == {"clkb", "clkp"}, f"gate {set(ends)}: {pair}"
 
 
-# A switch-level model of the template: a net takes the value of the rails or
-# inputs that conducting devices join it to (both values: unknown), and keeps
-# its charge when joined to none. An nfet conducts with its gate at 1, a pfet
-# at 0, neither with its gate unknown. Each step evaluates every net from the
-# values of the step before, so every device adds one step of delay; a net
-# driven both ways for a step (the clock phases' skew) is unknown for that step.
-#
-# Why the phases are right for a falling-edge flip-flop: the master's input
-# gate must conduct while clk is high, so its nfet takes clkp (clk through two
-# inverters) and its pfet clkb; the slave's input gate conducts while clk is
-# low (nfet on clkb), so q changes only after clk falls. Swap the phases of the
-# gates and q changes at clk's rise instead, which the sequence below sees
-# (test_model_sees_swapped_phases).
+# Switch-level model: a net takes what conducting devices join it to (both
+# values: unknown) or keeps its charge; each device adds one step of delay.
 
 UNKNOWN = None
 

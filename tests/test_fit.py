@@ -1,7 +1,3 @@
-"""Device fit: the committed table read back and sane, one point checked against a
-second ngspice run of the kit's models, the equation against a hand calculation,
-the fit against data made by the equation itself, and every garbled input refused.
-None of these runs the fit's own sweeps."""
 import math
 import re
 import shutil

@@ -1,4 +1,3 @@
-"""Layer map read from the kit's layer properties (architecture, section 4: tech/)."""
 from pathlib import Path
 
 import pytest

@@ -1,6 +1,3 @@
-"""The primitives' sign-off cells: signoff/primitives.toml lists exactly the
-library's cells and a row for each, and a sweep's layout and schematic hold
-the same islands (design review, R10)."""
 from __future__ import annotations
 
 import re

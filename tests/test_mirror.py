@@ -11,10 +11,9 @@ CONDUCTORS = ("diff", "poly", "licon1", "li1", "mcon", "met1")
 
 
 def read_fingers(cell, read_back):
-    """Each gate (poly over diffusion) left to right as (gate net, left net, right net, W, L),
-    the nets named by the port whose met1 box they reach; None for a net no port reaches.
-    Traced on the flattened read-back GDS: diffusion cut by the gates, licon1 joining
-    diffusion or poly to li1, mcon joining li1 to met1."""
+    """Each gate left to right as (gate net, left net, right net, W, L), nets by port name (None: no port).
+
+    Traced on the flattened read-back GDS, diffusion cut by the gates, up to met1."""
     layout, top = read_back(cell)
     top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -47,9 +46,7 @@ def read_fingers(cell, read_back):
 
 
 def letters(fingers, code):
-    """A pattern string from read-back fingers: code maps (gate net, drain net) to a letter;
-    a finger with its gate and both sides on s is a dummy, d. Each unit finger has s on
-    exactly one side, the other side its drain."""
+    """The pattern of read-back fingers: code maps (gate net, drain net) to a letter, d a dummy (all on s)."""
     out = []
     for gate, left, right, _, _ in fingers:
         if gate == left == right == "s":

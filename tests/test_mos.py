@@ -54,7 +54,7 @@ def test_draw_refuses(size, value):
 
 
 def test_refusals_say_why():
-    with pytest.raises(LayoutError, match="R11"):
+    with pytest.raises(LayoutError, match="lvt models have no bin under 0.42 um"):
         MosSize("nfet_01v8_lvt", 0.415, 0.35, 1).check()
     with pytest.raises(LayoutError, match="finger count"):
         MosSize("nfet_01v8_lvt", 0.42, 0.35, 0).check()

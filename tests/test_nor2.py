@@ -12,8 +12,7 @@ def _sizes(nw, nl, pw, pl, fingers=1):
     return {"n": MosSize("nfet_01v8_lvt", nw, nl, fingers), "p": MosSize("pfet_01v8_lvt", pw, pl, fingers)}
 
 
-# The design's sizes, and two sets with n and p unequal in W and L, the second
-# the first's swap, so a mix-up of n and p or of W and L fails one of them.
+# Unequal n and p and their swap: a mix-up fails one
 SIZES = {
     "unequal": _sizes(0.5, 0.4, 1.0, 0.35),
     "swapped": _sizes(1.0, 0.35, 0.5, 0.4),
@@ -48,8 +47,7 @@ def test_refuses_a_second_finger():
         nor2.draw(new_layout(), _sizes(0.42, 0.35, 0.84, 0.35, fingers=2))
 
 
-# The b gates of the two rows overlap by 2 * L_short - L_long; m1.1 (0.14) is the
-# least strap that joins them: L_long = 0.56 is drawn, 0.565 refused, in both orders.
+# b gates overlap by 2 L_short - L_long, at least m1.1: 0.56 drawn, 0.565 refused
 @pytest.mark.parametrize("nl, pl", [(0.35, 0.56), (0.56, 0.35)])
 def test_gate_lengths_at_the_limit_drawn(nl, pl, read_back, gates_of):
     layout, top = read_back(nor2.draw(new_layout(), _sizes(0.42, nl, 0.84, pl)))
@@ -69,7 +67,8 @@ def test_render_ports_and_sizes(sizes, subckt):
     for device in devices.values():
         kind = "n" if "nfet_01v8_lvt" in device["model"] else "p"
         assert device["model"] == f"sky130_fd_pr__{sizes[kind].model}"
-        assert (device["W"], device["L"], device["m"]) == pytest.approx((sizes[kind].w, sizes[kind].l, 1))
+        assert (device["W"], device["L"], device["mult"], device["m"]) == \
+            pytest.approx((sizes[kind].w, sizes[kind].l, 1, 1))
 
 
 def test_render_topology(subckt):

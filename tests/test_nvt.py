@@ -26,8 +26,7 @@ def test_drawn_size_read_back(w, l, fingers, read_back, fingers_read_back):
 
 @pytest.mark.parametrize("size", [NvtSize(0.42, 0.5, 1), NvtSize(2.0, 0.6, 2)])
 def test_native_device_layers(size, read_back, region):
-    """Magic's nnfet: diff and poly under NSDM, LVTN, HVI and LVID, no PSDM;
-    HVI and HVNTM around the diffusion, and no poly across HVI's edge."""
+    """Magic's nnfet: gates under NSDM, LVTN, HVI and LVID, no PSDM; HVI and HVNTM round the diffusion."""
     layout, top = read_back(nvt.draw(new_layout(), "dut", size))
     gates = _gates(layout, top, region)
     assert not gates.is_empty()
@@ -126,7 +125,7 @@ def test_subckt(size):
     values = dict(word.split("=", 1) for word in words[6:])
     assert float(values["W"]) == pytest.approx(size.w, abs=1e-9)
     assert float(values["L"]) == pytest.approx(size.l, abs=1e-9)
-    assert int(values["m"]) == size.fingers and int(values["nf"]) == 1
+    assert int(values["mult"]) == int(values["m"]) == size.fingers and int(values["nf"]) == 1
 
 
 @pytest.mark.parametrize("size", [NvtSize(0.42, 0.5, 1), NvtSize(2.0, 0.6, 2)])

@@ -21,7 +21,7 @@ def _row(corner: str = "tt_27c", **values) -> CornerFigures:
     return CornerFigures(**fields)
 
 
-# ---------------------------------------------------------------- mirror (rule 4)
+# ---------------------------------------------------------------- mirror
 
 def test_mirror_units_by_hand():
     n_c, n_r = pick.mirror_units(2.12)
@@ -62,7 +62,7 @@ def test_mirror_units_out_of_reach_raises():
     assert abs(n_c / n_r - 0.2) / 0.2 < 0.01, f"mirror_units(0.2) returned {n_c}/{n_r} = {n_c / n_r:.4f}"
 
 
-# ---------------------------------------------------------------- centre (rule 3)
+# ---------------------------------------------------------------- centre
 
 def test_centre_by_hand():
     # One corner, t = 50 ns in 40..60 ns: s = 1; t = 25 ns: s = 2.
@@ -119,7 +119,7 @@ def test_worst_in_both_orders():
         pick.worst([], lambda r: r.margin)
 
 
-# ---------------------------------------------------------------- input bias (rule 2)
+# ---------------------------------------------------------------- input bias
 
 def _scheme(name: str, delta: float) -> schmitt.Scheme:
     return schmitt.Scheme(name, 0.55, 0.45, 0.5, 0.05, delta)

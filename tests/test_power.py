@@ -1,6 +1,3 @@
-"""The power budget's equations (architecture, section 2, budgets; design
-review, R4) by hand at one point each, the ramp with and without clipping,
-the parts over target in both orders, and the figures that must be refused."""
 from __future__ import annotations
 
 import pytest
@@ -22,7 +19,7 @@ def test_static_by_hand():
 
 
 def test_switching_by_hand():
-    # architecture, section 2, budgets: 100 fF at 1 V and 16 MHz is 1.6 uW
+    # 100 fF at 1 V and 16 MHz is 1.6 uW
     assert power.switching(100e-15, 1.0, 16e6) == pytest.approx(1.6e-6, rel=1e-12)
     # vdd squared: at 0.5 V a quarter, 0.4 uW
     assert power.switching(100e-15, 0.5, 16e6) == pytest.approx(0.4e-6, rel=1e-12)

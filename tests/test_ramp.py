@@ -1,8 +1,3 @@
-"""The ramp model of osslinkcells.analysis.ramp (architecture, section 2,
-"Ramp"; design review, R8): each equation by hand at one point, the senses
-(stretched about twice normal, the pedestal after a stretched half, the
-ceiling), input errors, and a second simulation of the schematic-level ramp
-in ngspice at tt, 27 C that the model must match."""
 from __future__ import annotations
 
 import math
@@ -275,8 +270,8 @@ HALVES = [(1, "preamble")] * 4 + [(1, "normal"), (1, "normal"), (2, "stretched")
 PEAK_FROM = 2e-9            # past the other capacitor's reset and the release's feedthrough
 PEAK_PAST_END = 0.3e-9      # through the end edge: its feedthrough bump is in the peak V_M sees
 IDLE_FROM = 5e-9            # a reset 0.6 V capacitor has settled (about 0.5 ns per e-fold)
-# Check bands (brief of this check): each peak within 15 %, stretched/normal 1.8 to 2.2,
-# the idle capacitor below 20 mV; the pedestal within 30 % or 3 mV of the model.
+# Check bands: each peak within 15 %, stretched/normal 1.8 to 2.2, the idle
+# capacitor below 20 mV; the pedestal within 30 % or 3 mV of the model.
 BAND, RATIO, IDLE_MAX, PED_REL, PED_ABS = 0.15, (1.8, 2.2), 0.02, 0.30, 3e-3
 V_LOW = I_C * T_HALF / C    # out level at which the switch's floor is read (the normal peak)
 V_HIGH = 2 * V_LOW          # and its drop (the stretched peak)

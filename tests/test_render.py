@@ -1,6 +1,6 @@
 import pytest
 
-from osslinkcells import sizes as sizing
+from osslinkcells import sizes
 from osslinkcells.cells import CELLS
 from osslinkcells.layout import new_layout
 from osslinkcells.netlist import render
@@ -45,39 +45,39 @@ def test_mos_fingers_are_mult_and_m():
 
 
 @pytest.fixture(params=["design", "case"])
-def sizes(request, case_sizes):
-    return sizing.load() if request.param == "design" else case_sizes
+def cell_sizes(request, case_sizes):
+    return sizes.load() if request.param == "design" else case_sizes
 
 
 @pytest.mark.parametrize("cell", ["inv", "clinv"])
-def test_subckt_ports_in_order(cell, sizes):
-    ports, _ = _parse(render.render(cell, sizes), cell)
+def test_subckt_ports_in_order(cell, cell_sizes):
+    ports, _ = _parse(render.render(cell, cell_sizes), cell)
     assert ports == PORTS[cell]
 
 
-def test_inv_devices(sizes):
-    _, devices = _parse(render.render("inv", sizes), "inv")
+def test_inv_devices(cell_sizes):
+    _, devices = _parse(render.render("inv", cell_sizes), "inv")
     n = [d for d in devices.values() if "nfet_01v8_lvt" in d["model"]]
     p = [d for d in devices.values() if "pfet_01v8_lvt" in d["model"]]
     assert len(n) == 1 and len(p) == 1 and len(devices) == 2
     n, p = n[0], p[0]
-    _size_of(n, sizes["inv"]["n"])
-    _size_of(p, sizes["inv"]["p"])
+    _size_of(n, cell_sizes["inv"]["n"])
+    _size_of(p, cell_sizes["inv"]["p"])
     assert (n["d"], n["g"], n["s"], n["b"]) == ("out", "in", "vss", "vss")
     assert (p["d"], p["g"], p["s"], p["b"]) == ("out", "in", "vdd", "vdd")
 
 
-def test_clinv_limiter_in_series(sizes):
-    _, devices = _parse(render.render("clinv", sizes), "clinv")
+def test_clinv_limiter_in_series(cell_sizes):
+    _, devices = _parse(render.render("clinv", cell_sizes), "clinv")
     assert len(devices) == 3
     n = [d for d in devices.values() if "nfet_01v8_lvt" in d["model"]]
     lim = [d for d in devices.values() if "pfet_01v8_lvt" in d["model"] and d["g"] == "vbias"]
     p = [d for d in devices.values() if "pfet_01v8_lvt" in d["model"] and d["g"] == "in"]
     assert len(n) == 1 and len(lim) == 1 and len(p) == 1
     n, lim, p = n[0], lim[0], p[0]
-    _size_of(n, sizes["clinv"]["n"])
-    _size_of(p, sizes["clinv"]["p"])
-    _size_of(lim, sizes["clinv"]["lim"])
+    _size_of(n, cell_sizes["clinv"]["n"])
+    _size_of(p, cell_sizes["clinv"]["p"])
+    _size_of(lim, cell_sizes["clinv"]["lim"])
     # vdd -> limiter -> inverter pfet -> out: the node between them is internal.
     assert lim["s"] == "vdd" and lim["b"] == "vdd"
     assert lim["d"] == p["s"]
@@ -91,9 +91,9 @@ def test_clinv_limiter_in_series(sizes):
 def test_case_sizes_tell_devices_apart(case_sizes):
     """The case file gives each device of a cell its own size, so the checks above see a mix-up."""
     for cell in ("inv", "clinv"):
-        sizes = [v for v in case_sizes[cell].values() if not isinstance(v, float)]
-        assert len({(s.w, s.l, s.fingers) for s in sizes}) == len(sizes)
-        assert all(s.w != s.l for s in sizes)
+        devices = [v for v in case_sizes[cell].values() if not isinstance(v, float)]
+        assert len({(s.w, s.l, s.fingers) for s in devices}) == len(devices)
+        assert all(s.w != s.l for s in devices)
 
 
 @pytest.mark.parametrize("cell", ["inv", "clinv"])
@@ -128,12 +128,12 @@ def _texts(layout, cell, kit_pairs):
     return found
 
 
-def test_build_gds_labels_every_port(tmp_path, sizes, kit_pairs, region):
+def test_build_gds_labels_every_port(tmp_path, cell_sizes, kit_pairs, region):
     import klayout.db as db
     from osslinkcells import build
 
     names = list(CELLS)
-    written = build.gds(names, sizes, out=tmp_path)
+    written = build.gds(names, cell_sizes, out=tmp_path)
     assert written == [tmp_path / f"{name}.gds" for name in names]
     for name in names:
         layout = db.Layout()
@@ -141,7 +141,7 @@ def test_build_gds_labels_every_port(tmp_path, sizes, kit_pairs, region):
         tops = layout.top_cells()
         assert [top.name for top in tops] == [name]
         top = tops[0]
-        ports = CELLS[name].draw(new_layout(), sizes[name]).ports
+        ports = CELLS[name].draw(new_layout(), cell_sizes[name]).ports
         texts = _texts(layout, top, kit_pairs)
         assert sorted(t[0] for t in texts) == sorted(ports), f"{name}: labels {texts}, ports {sorted(ports)}"
         for text, label, x, y in texts:
@@ -153,20 +153,20 @@ def test_build_gds_labels_every_port(tmp_path, sizes, kit_pairs, region):
                 f"{name}: label {text} is not on {metal}"
             assert not region(layout, top, f"{metal}.pin").interacting(spot).is_empty(), \
                 f"{name}: label {text} has no {metal}.pin under it"
-        # Only the top cell labels: a label in a child would name a net twice when flattened (cell.py).
+        # Only the top cell labels: a label in a child would name a net twice when flattened.
         for child in top.each_child_cell():
             assert _texts(layout, layout.cell(child), kit_pairs) == [], f"{name}: a child cell carries a label"
         assert not region(layout, top, "prBoundary.boundary").is_empty()
 
 
-def test_build_netlists(tmp_path, sizes):
+def test_build_netlists(tmp_path, cell_sizes):
     from osslinkcells import build
 
-    written = build.netlists(list(CELLS), sizes, out=tmp_path)
+    written = build.netlists(list(CELLS), cell_sizes, out=tmp_path)
     assert written == [tmp_path / f"{name}.spice" for name in CELLS]
     for name in CELLS:
         assert _parse((tmp_path / f"{name}.spice").read_text(), name)[0] == PORTS[name]
-    assert (tmp_path / "sizing.spice").read_text() == render.params(sizes)
+    assert (tmp_path / "sizing.spice").read_text() == render.params(cell_sizes)
 
 
 def test_build_refuses_unknown_cell(capsys):

@@ -19,8 +19,7 @@ def _n(um: float) -> int:
 
 @pytest.fixture(scope="module")
 def layers(regions, kit_text):
-    """name -> region of each layer the resistor draws, urpm included (no purpose in its
-    name: read here from the kit's layer properties)."""
+    """name -> region of each layer the resistor draws, urpm (named without a purpose) included."""
     found = re.search(r"<name>urpm - (\d+)/(\d+)</name>", kit_text("libs.tech/klayout/tech/sky130A.lyp"))
     assert found, "the kit's layer properties name no urpm"
     urpm = int(found[1]), int(found[2])
@@ -55,9 +54,7 @@ def test_bodies_read_back(size, read_back, layers):
 
 @pytest.mark.parametrize("size", SIZES)
 def test_device_layers(size, read_back, layers):
-    """Magic's xhrpoly: poly under poly.res, npc, rpm and psdm, no urpm; uhrpoly:
-    the same under urpm, no rpm. Heads of RES_HEAD - 0.08 past each body,
-    licon slots licon.1b x licon.1c from the body's edge."""
+    """Magic's xhrpoly (rpm, no urpm) or uhrpoly (urpm, no rpm): marker layers, heads and licon slots."""
     layout, top = read_back(res.draw(new_layout(), "dut", size))
     d = layers(layout, top)
     mark, other = ("rpm", "urpm") if size.model == "res_high_po" else ("urpm", "rpm")
@@ -105,8 +102,7 @@ def test_psdm_over_body_and_strip(read_back, layers):
 
 
 def _chain(cell, layout, top, layers) -> list[int]:
-    """The segments in the order the li1 joins take them from r0's head to r1's:
-    a graph of heads, joined along each body and by each li1 piece."""
+    """The segments in the order the li1 joins take them from r0's head to r1's."""
     d = layers(layout, top)
     bodies = sorted((b.bbox() for b in d["poly.res"].each()), key=lambda b: b.left)
     heads = []

@@ -1,7 +1,3 @@
-"""The quantizer's hand analysis (osslinkcells.analysis.schmitt; architecture,
-section 2; design review, R1): duty error by hand, the least amplitude both
-ways, the input-bias schemes, the W*L rule, the template, and the trip points
-against one ngspice run at tt, 27 C."""
 import functools
 import math
 import os
@@ -17,8 +13,7 @@ from osslinkcells.netlist import render
 from osslinkcells.primitives.mos import MosSize
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
-# The size set of the check: input devices 1 um2 each (design review, R1),
-# feedback devices at the narrowest finger.
+# Input devices 1 um2 each, feedback devices at the narrowest finger
 SIZES = {"n1": MosSize(N, 1.0, 1.0), "n2": MosSize(N, 1.0, 1.0), "n3": MosSize(N, 0.42, 0.5),
          "p1": MosSize(P, 1.0, 1.0), "p2": MosSize(P, 1.0, 1.0), "p3": MosSize(P, 0.42, 0.5)}
 CORNER = "tt_27c"
@@ -204,7 +199,7 @@ def test_template_ports_devices_and_feedback():
     ports, devices = _devices(render.render("schmitt", {"schmitt": SIZES}))
     assert ports == ["sin", "bpsk", "vdd", "vss"]
     assert len(devices) == 6
-    # (d, g, s, b) of each device, drawn as the cell's docstring has it.
+    # (d, g, s, b) of each device
     nets = {"XMN1": ("xn", "sin", "vss", "vss"), "XMN2": ("bpsk", "sin", "xn", "vss"),
             "XMN3": ("vdd", "bpsk", "xn", "vss"), "XMP1": ("xp", "sin", "vdd", "vdd"),
             "XMP2": ("bpsk", "sin", "xp", "vdd"), "XMP3": ("vss", "bpsk", "xp", "vdd")}

@@ -21,8 +21,7 @@ def _sizes(n12, n3, p12, p3, l1=None, l2=None, lp1=None, lp2=None):
     }
 
 
-# Every device of a different W and L, W and L of each feedback device the
-# other's swap, so a mix-up of devices, of n and p, or of W and L fails.
+# Every device its own W and L, feedback devices swapped: a mix-up fails
 SIZES = {
     "unequal": _sizes((0.84, 1.2), (0.6, 0.45), (1.2, 0.84), (0.45, 0.6), l2=1.0, lp2=0.9),
     "swapped": _sizes((1.2, 0.84), (0.45, 0.6), (0.84, 1.2), (0.6, 0.45), l2=0.9, lp2=1.0),
@@ -48,8 +47,7 @@ def test_six_gates_at_their_sizes_in_order(sizes, read_back, gates_of):
 
 
 def test_each_stack_on_one_strip(read_back, region):
-    """Four diffusion strips: one for each input stack, holding its two gates, and one
-    for each feedback device."""
+    """Four diffusion strips: one per input stack, holding its two gates, and one per feedback device."""
     layout, top = read_back(schmitt.draw(new_layout(), SIZES["unequal"]))
     diff = region(layout, top, "diff.drawing")
     gates = region(layout, top, "poly.drawing") & diff
@@ -130,7 +128,8 @@ def test_render_ports_and_devices(sizes, subckt):
         device, size = devices[name], sizes[key]
         assert (device["d"], device["g"], device["s"], device["b"]) == (d, g, s, b), name
         assert device["model"] == f"sky130_fd_pr__{size.model}"
-        assert (device["W"], device["L"], device["m"]) == (pytest.approx(size.w), pytest.approx(size.l), size.fingers)
+        assert (device["W"], device["L"], device["mult"], device["m"]) == \
+            (pytest.approx(size.w), pytest.approx(size.l), size.fingers, size.fingers)
 
 
 def test_render_missing_size_fails():

@@ -1,4 +1,3 @@
-"""p and n tap strips: tap, licon1, li1 and met1, port b on met1."""
 import klayout.db as db
 import pytest
 

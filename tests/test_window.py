@@ -1,7 +1,3 @@
-"""The error-free timing window (architecture, section 2; design review, R2):
-bounds, predicted range and delays by hand, the inverse relation of bounds and
-f_low/f_high, the lesser margin and the tightest share in both orders, the
-limits read from the locked specification, and the inputs that must be refused."""
 from __future__ import annotations
 
 import pytest

@@ -1,21 +1,3 @@
-"""The time threshold t_M = C_tot * V_M / I_c under the three bias schemes of
-"osslinkcells: architecture", section 2 (time threshold and bias; design
-review, R6), from the fitted device equation (ekv) and the kit's passives.
-
-    (a) plain self-biased mirror: a beta multiplier in weak inversion,
-        M_1 (W, L) diode and M_2 (K W, L) over R:  V_GS1(I) - V_GS2(I, V_SB = I R) = I R
-        I_c = k I,  I_lim = I
-    (b) V_GS-referenced: M_1 of the clinv nfet's own size over R:
-        I = V_GS1(I) / R,  I_c = k I,  I_lim = I, so V_M follows V_GS1 and
-        t_M = R C_tot (V_M / V_GS1) / k
-    (c) frequency-tracking: I_c = C_s V_ref f_sw with V_ref a V_GS replica of
-        the clinv nfet at I_lim and f_sw = 2 f (switched from the rectified
-        carrier, which phase flips do not change: design notes, bias scheme (c)):
-        t_M = (C_tot / C_s) (V_M / V_ref) / (2 f)
-
-V_M is the clinv's own trip (clinv_trip): its nfet against the limited
-pull-up, limiter and inverter pfet in series, at out = vdd/2.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -26,8 +8,8 @@ from . import ekv, fit
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 SCHEMES = ("a", "b", "c")
-# The kit's process corners keep passives nominal; the crossing of R6 takes
-# ss and ff at both temperatures with these corners of the kit's rescap files.
+# Resistor and capacitor corners crossed with ss and ff: the kit's process
+# corners keep passives nominal.
 RC_CROSS = (("high", "high"), ("high", "low"), ("low", "high"), ("low", "low"))
 
 
@@ -71,9 +53,7 @@ class Clinv:
 
 
 def pullup(c: Clinv, vin: float, vout: float, vbias_sg: float, vdd: float) -> float:
-    """Current of the limited pull-up at input vin and output vout: the limiter
-    (V_SG = vbias_sg, V_SD = vdd - v_mid) equals the inverter pfet
-    (V_SG = v_mid - vin, V_SD = v_mid - vout, bulk at vdd); solved for v_mid."""
+    """Current (A) of the limited pull-up, limiter and inverter pfet in series, at input vin and output vout."""
     def lim(mid):
         return ekv.ids1(c.lim, c.wlim, vbias_sg, vdd - mid)
 
@@ -87,8 +67,7 @@ def pullup(c: Clinv, vin: float, vout: float, vbias_sg: float, vdd: float) -> fl
 
 
 def clinv_trip(c: Clinv, i_lim: float, vdd: float = 1.0) -> float:
-    """V_M: the input at which I_n(V_M, V_DS = vdd/2) equals the limited pull-up
-    at out = vdd/2, with the limiter's gate from a diode of its own size at i_lim."""
+    """V_M (V): the input at which the nfet carries the limited pull-up's current at out = vdd/2."""
     vbias_sg = diode_vgs(c.lim, c.wlim, i_lim)
     vout = vdd / 2
     return _bisect(lambda v: ekv.ids1(c.n, c.wn, v, vout) - pullup(c, v, vout, vbias_sg, vdd),
@@ -96,8 +75,7 @@ def clinv_trip(c: Clinv, i_lim: float, vdd: float = 1.0) -> float:
 
 
 def current_a(m1: ekv.Params, w1: float, m2: ekv.Params, w2: float, r: float) -> float:
-    """Scheme (a): I with V_GS1(I) - V_GS2(I, V_SB = I R) = I R, both at V_DS = V_GS;
-    weak inversion gives I = n U_T ln(K) / R."""
+    """Scheme (a): I (A) of the beta multiplier, V_GS1(I) - V_GS2(I, V_SB = I R) = I R."""
     def balance(i):
         vgs1 = diode_vgs(m1, w1, i)
         vsb = i * r
@@ -113,8 +91,7 @@ def current_b(m1: ekv.Params, w1: float, r: float, vds: float) -> float:
 
 @dataclasses.dataclass(frozen=True)
 class Design:
-    """The bias and ramp choices that t_M depends on. Each scheme is calibrated
-    at the typical corner to the same t_M (calibrate), so their spreads compare."""
+    """The bias and ramp choices that t_M depends on."""
     wn: float = 0.42         # clinv nfet (and M_1 of schemes a and b)
     ln: float = 0.35
     wp: float = 0.42         # clinv inverter pfet
@@ -128,26 +105,22 @@ class Design:
     c_units: int = 5         # MIM units per ramp capacitor
     c_unit_w: float = 2.0
     c_unit_l: float = 2.0
-    c_par: float = 5e-15     # C_par estimate until extraction (R5)
+    c_par: float = 5e-15     # C_par, an estimate until extraction
     beta_k: float = 4.0      # scheme (a): M_2 / M_1
 
     def resistance(self, r27: float, temp: float, corner: str = "nom", process: str = "tt") -> float:
-        """R(T) of a body of r27 at 27 C (nominal), its shares in res_high_po and
-        res_xhigh_po each scaled as the kit's model of a 20 um segment scales with
-        its corner, temperature and process corner (the poly's width) in ngspice
-        (passives.model_resistance)."""
+        """R (Ohm) at temp and corners of a body of r27 at 27 C nominal, scaled as the kit's model in ngspice."""
         total = 0.0
         for name, share in (("res_high_po", 1.0 - self.xhigh_share), ("res_xhigh_po", self.xhigh_share)):
             if share > 0:
-                # A 20 um segment as the kit's model and ngspice build it, relative to 27 C nominal.
+                # 20 um segment against 27 C nominal
                 ref = passives.model_resistance(name, self.r_w, 20.0, "nom", 27.0)
                 total += r27 * share * passives.model_resistance(name, self.r_w, 20.0, corner, float(temp),
                                                                  process) / ref
         return total
 
     def resistor_um(self, r27: float) -> dict:
-        """Body length (um) of each material at width r_w for a body of r27 at 27 C,
-        by the sheet resistance alone (rsh L / w): the hand analysis's figure."""
+        """Body length (um) of each material at width r_w for r27 at 27 C, by the sheet alone."""
         lengths = {}
         for name, share in (("res_high_po", 1.0 - self.xhigh_share), ("res_xhigh_po", self.xhigh_share)):
             res = passives.resistor(name, "nom")
@@ -155,13 +128,9 @@ class Design:
         return lengths
 
     def resistor_segments(self, r27: float, segment_um: dict | None = None) -> dict:
-        """The segments (count of segment_um each) of each material that give its
-        share of r27 at 27 C as the kit's model builds a device (heads, effective
-        width and length: passives.model_resistance), rounded to whole segments.
-        The sheet alone (resistor_um) reads res_high_po about 12 to 18 % low at
-        W = 0.35 um, which would move t_M as much."""
-        # res_high_po in 20 um segments (one is about 1 % of 1.8 MOhm); res_xhigh_po,
-        # seven times the sheet, in 5 um segments for the same step.
+        """(count, segment length in um, R in Ohm) of each material for its share of r27 at 27 C,
+        by the kit's model in whole segments."""
+        # Steps of about 1 % of R: res_xhigh_po has seven times the sheet, so shorter segments.
         lengths = segment_um or {"res_high_po": 20.0, "res_xhigh_po": 5.0}
         found = {}
         for name, share in (("res_high_po", 1.0 - self.xhigh_share), ("res_xhigh_po", self.xhigh_share)):
@@ -205,8 +174,7 @@ def typical(corners: list[dict]) -> dict:
 
 
 def calibrate(design: Design, scheme: str, corner: dict, table: dict) -> float:
-    """The scheme's free value that gives I = design.i_ref at the typical corner:
-    R at 27 C for (a) and (b), V_ref for (c) (then C_s follows from t_M)."""
+    """The free value giving I = design.i_ref at the typical corner: R at 27 C for (a) and (b), 1 for (c)."""
     c = clinv_at(design, corner["name"], table)
     temp, vdd = corner["temp"], corner["vdd"]
     if scheme == "a":
@@ -224,8 +192,7 @@ def calibrate(design: Design, scheme: str, corner: dict, table: dict) -> float:
 
 def t_m(design: Design, scheme: str, corner: dict, table: dict, free: float, res: str = "nom",
         cap: str = "nom", f: float = 16e6, c_s: float | None = None) -> Point:
-    """t_M = C_tot V_M / I_c at one corner under one scheme; `free` from calibrate.
-    Scheme (c) takes C_s (F, nominal) and scales it with the MIM corner like C."""
+    """The Point at one corner under one scheme; `free` from calibrate, C_s (F, nominal) for scheme (c)."""
     if scheme not in SCHEMES:
         raise BiasError(f"scheme {scheme!r} is not one of {SCHEMES}")
     name, temp, vdd = corner["name"], corner["temp"], corner["vdd"]

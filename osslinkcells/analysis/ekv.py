@@ -1,21 +1,3 @@
-"""The device equation of the hand analysis: a simplified EKV model.
-
-Forward and reverse currents, bulk-referenced (C. Enz, F. Krummenacher,
-E. Vittoz, "An analytical MOS transistor model valid in all regions of
-operation", 1995, section 3), with DIBL and a first-order mobility term:
-
-    U_T = k T / q
-    V_P = (V_GB - V_T0 + sigma * V_DS) / n                    pinch-off voltage
-    i_f = ln^2(1 + exp((V_P - V_SB) / (2 U_T)))               forward
-    i_r = ln^2(1 + exp((V_P - V_DB) / (2 U_T)))               reverse
-    I_D = I_spec * (W/L) * (i_f - i_r) / (1 + theta * max(V_GS - V_T0, 0))
-
-I_spec is the specific current of one square (2 n mu C_ox U_T^2); W and L
-are in um. A pfet is the same equation with every voltage negated (source,
-drain and gate measured down from its bulk at vdd), so its parameters are
-positive numbers too. The parameters are fitted per model, L, corner and
-temperature to DC runs of the kit's models (osslinkcells.analysis.fit).
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -59,9 +41,7 @@ def _f(x):
 
 
 def ids(p: Params, w: float, vgs, vds, vsb=0.0):
-    """Drain current in A (positive into the drain of an nfet, out of the
-    drain of a pfet) for gate, drain and source-to-bulk voltages in the
-    device's own sense (for a pfet: V_SG, V_SD, V_BS as positive numbers)."""
+    """Drain current (A) for voltages in the device's own sense (V_SG, V_SD, V_BS for a pfet)."""
     vgs = np.asarray(vgs, dtype=float)
     vds = np.asarray(vds, dtype=float)
     vsb = np.asarray(vsb, dtype=float)
@@ -80,7 +60,7 @@ def _f1(x: float) -> float:
 
 
 def ids1(p: Params, w: float, vgs: float, vds: float, vsb: float = 0.0) -> float:
-    """ids for one bias point, in plain floats (the solvers call it many times)."""
+    """ids at one bias point in plain floats, for the solvers' inner loops."""
     ut = p.ut
     vp = (vgs + vsb - p.vt0 + p.sigma * vds) / p.n
     i_f = _f1((vp - vsb) / (2 * ut))
@@ -89,8 +69,7 @@ def ids1(p: Params, w: float, vgs: float, vds: float, vsb: float = 0.0) -> float
 
 
 def vgs_at(p: Params, w: float, current: float, vds: float, vsb: float = 0.0) -> float:
-    """The V_GS (V) at which the device carries `current` (A) at V_DS: the
-    inverse of ids by bisection over 0 to 2 V, which ids is monotonic on."""
+    """The V_GS (V) at which the device carries `current` (A) at V_DS, by bisection over -0.5 to 2 V."""
     if current <= 0:
         raise ValueError(f"vgs_at: current {current} A must be positive")
     lo, hi = -0.5, 2.0
@@ -106,8 +85,6 @@ def vgs_at(p: Params, w: float, current: float, vds: float, vsb: float = 0.0) ->
 
 
 def vdsat(p: Params, w: float, current: float) -> float:
-    """Saturation voltage (V) at `current`: V_DSsat = U_T * (2 sqrt(i_f) + 4),
-    about 4 U_T in weak inversion (C. Enz, E. Vittoz, "Charge-Based MOS
-    Transistor Modeling", 2006, section 3.7)."""
+    """V_DSsat (V) at `current`: U_T (2 sqrt(i_f) + 4)."""
     i_f = current / (p.ispec * w / p.l)
     return p.ut * (2.0 * math.sqrt(max(i_f, 0.0)) + 4.0)

@@ -22,8 +22,7 @@ AMPLITUDE = 0.4            # V peak at vin: the amplitude of the bit_errors and 
 SLACK = 5e-9               # recovery bound: slack below t_M,min, s
 STEP_MAX = 0.02            # one step of the I_c mirror moves t_M by at most 2 %
 
-# Estimates until the extracted values exist; each is replaced by the
-# committed extracted capacitances after the first layout.
+# Estimates until extraction: the committed extracted capacitances replace them.
 C_WIRE_OUT = 2e-15         # wiring on out_1/out_2, F (estimate)
 C_JUNCTIONS_OUT = 0.5e-15  # switch drain junctions on out (ramp check's .op: 0.43 fF)
 C_X = 3e-15                # node x: source drain, switch sources, on switch's gate, wiring (estimate)
@@ -31,26 +30,22 @@ C_WIRE_NET = 1e-15         # wiring of a short local net, F (estimate)
 C_PH_TR = 5e-15            # ph_tr: DFF clock, port and wiring, F (estimate)
 C_C = 1e-12                # coupling capacitor on sin, F
 
-# Sizes chosen by hand where the analysis has no figure that picks them; each says why.
+# Sizes by hand, where no figure of the analysis picks them
 SWITCH = MosSize(PFET, 0.42, 0.35)      # steering: the smallest legal switch, least charge injection
 RESET = MosSize(NFET, 0.42, 0.35)       # reset: a 0.42/0.35 nfet discharges 50 fF in about a ns
-SOURCE_L = 4.0                          # I_c mirror units: the mirror composite at L = 2 um missed its 3 % ratio row at ff_100c (3.5 %); 4 um met it
+SOURCE_L = 4.0                          # I_c mirror units: at 2 um the mirror missed its 3 % ratio row at ff_100c (3.5 %)
 MIM_UNIT = (2.0, 2.0)                   # um: the unit of the C1/C2 array (composites: cap_array)
 C_UNITS = 5                             # units per ramp capacitor: C about 46 fF for I_c about 0.5 uA
-# W*L >= 1 um2 on the inputs; the feedback devices set the hysteresis. The
-# pfet stack is twice as wide as the nfet stack: at 1.0/1.0 the cell's bench
-# measured bpsk's rise 4 ns slower than its fall (tt_27c) and a duty error of
-# -0.059 at sf_0c, past the 0.05 its row allows; at 2.0/1.0 the schematic gave
-# -0.040 to +0.038 over the corners. The analysis below leaves these delays out.
+# Pfet stack twice the nfet's: at equal widths the cell's bench gave a duty
+# error past its row at sf_0c. The analysis below leaves the Schmitt's delays out.
 SCHMITT = {
     "n1": MosSize(NFET, 1.0, 1.0), "n2": MosSize(NFET, 1.0, 1.0), "n3": MosSize(NFET, 0.42, 0.5),
     "p1": MosSize(PFET, 2.0, 1.0), "p2": MosSize(PFET, 2.0, 1.0), "p3": MosSize(PFET, 0.42, 0.5),
 }
 INV = {"n": MosSize(NFET, 0.42, 0.35), "p": MosSize(PFET, 0.42, 0.35)}
-# nor2: two pfets in series, so twice the width for the inv's pull-up (ph_tr's gate).
+# nor2: two pfets in series, so twice the inv's width
 NOR2 = {"n": MosSize(NFET, 0.42, 0.35), "p": MosSize(PFET, 0.84, 0.35)}
-# dff: every device of the falling-edge master-slave flip-flop at the least size;
-# it samples bpsk_b once a bit, far from any speed limit.
+# dff: least size; it samples bpsk_b once a bit
 DFF = {"n": MosSize(NFET, 0.42, 0.35), "p": MosSize(PFET, 0.42, 0.35)}
 CANDIDATES = {
     "i_lim": (0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6),
@@ -131,7 +126,7 @@ def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, 
     # The ramp: source, switches, ceiling, pedestal.
     p_sw = fit.params(PFET, SWITCH.l, corner["name"], table)
     p_src = fit.params(PFET, SOURCE_L, corner["name"], table)
-    w_src = 0.42 * max(1, round(point.i_c / 10e-9))   # units of about 10 nA (the mirror of rule 4)
+    w_src = 0.42 * max(1, round(point.i_c / 10e-9))   # mirror units of about 10 nA
     normal = point.i_c * (0.5 + delta) / f / point.c_tot
     v_floor = ramp.switch_node(p_sw, SWITCH.w, point.i_c, vdd, min(normal, 0.9 * vdd))
     top = min(2 * normal, 0.85 * vdd)
@@ -165,9 +160,7 @@ def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, 
 
 
 def centre(t_values: list[float], los: list[float], his: list[float]) -> float:
-    """The scale s of every t_M (s = k0 / k) that maximises min_i min(s t_i - lo_i, hi_i - s t_i):
-    the crossing of the worst lower and worst upper margin, s = max(lo+hi... ) found by bisection
-    on g(s) = min_i(s t_i - lo_i) - min_i(hi_i - s t_i), which rises with s."""
+    """The scale s of every t_M (s = k0 / k) at which the worst lower and worst upper margins are equal."""
     if not t_values or len(t_values) != len(los) or len(los) != len(his):
         raise SizingError("centre needs equal lists of t_M and bounds")
 
@@ -188,8 +181,7 @@ def centre(t_values: list[float], los: list[float], his: list[float]) -> float:
 
 def evaluate(design: bias.Design, scheme: str, table: dict, corners: list[dict], deltas: dict,
              centred: bool = True) -> tuple[bias.Design, float, list[CornerFigures]]:
-    """All corners of one design; with `centred`, k is first set so that t_M sits
-    in the middle of the worst-corner window (two passes: t_d and t_r move with k)."""
+    """(design, free value, corner rows) of one design; with `centred`, k first centres t_M in the window."""
     typ = bias.typical(corners)
     free = bias.calibrate(design, scheme, typ, table)
     for _ in range(2 if centred else 0):
@@ -204,8 +196,7 @@ def evaluate(design: bias.Design, scheme: str, table: dict, corners: list[dict],
 
 
 def mirror_units(k: float, step_max: float = STEP_MAX) -> tuple[int, int]:
-    """(N_c, N_r) with N_c / N_r nearest k, N_c >= 1 / step_max (one step of N_c
-    moves I_c, so t_M, by 1 / N_c <= step_max), N_r the least that allows it."""
+    """(N_c, N_r) with N_c / N_r nearest k, N_c >= 1 / step_max and N_r the least that allows it."""
     if k <= 0:
         raise SizingError(f"mirror ratio {k} must be positive")
     n_c_min = math.ceil(1.0 / step_max - 1e-9)
@@ -243,14 +234,13 @@ def worst(rows: list, key) -> object:
 
 
 def pick_input_bias(deltas_all: dict) -> str:
-    """Rule 2: the static-current-free scheme with the least worst |delta|
-    (fixed and rc_servo draw none; the replica draws a crowbar current)."""
+    """fixed or rc_servo, whichever has the least worst |delta|; both draw no static current."""
     worst_delta = {name: max(abs(row[name].delta) for row in deltas_all.values()) for name in ("fixed", "rc_servo")}
     return min(worst_delta, key=worst_delta.get)
 
 
 def pick(table: dict, corners: list[dict], deltas_all: dict, candidates: dict = CANDIDATES) -> Pick:
-    """Rules 3 and 4 on scheme (b) with the input bias of rule 2."""
+    """The scheme (b) candidate with the greatest worst-corner margin that meets the recovery bound."""
     input_bias = pick_input_bias(deltas_all)
     deltas = {name: row[input_bias].delta for name, row in deltas_all.items()}
     best = None
@@ -276,9 +266,7 @@ def pick(table: dict, corners: list[dict], deltas_all: dict, candidates: dict = 
 
 
 def scheme_table(table: dict, corners: list[dict], design: bias.Design, f: float = F_CARRIER) -> dict:
-    """t_M of each scheme at the eleven corners and at ss/ff crossed with the
-    kit's resistor and capacitor corners, each calibrated to the same t_M at
-    the typical corner."""
+    """t_M of each scheme at every corner and at ss/ff crossed with the passive corners, calibrated at typical."""
     typ = bias.typical(corners)
     target = bias.t_m(design, "b", typ, table, bias.calibrate(design, "b", typ, table)).t_m
     found = {}
@@ -342,9 +330,7 @@ def power_budget(pick_: Pick, table: dict, corner: dict, deltas_all: dict, i_c_s
 
 def least_amplitude(row: CornerFigures, trips: schmitt.Trips, input_bias: str, vdd: float,
                     f: float = F_CARRIER, step: float = 0.01) -> float:
-    """The least peak at vin (V, on a 10 mV grid) at which the window at f still
-    holds: (1/2 + |delta(A)|)/f + t_r < t_M < (1 - |delta(A)|)/f - t_d, with delta
-    from the chosen input bias at A * attenuation, and bpsk toggling at all."""
+    """The least peak at vin (V, on a 10 mV grid) at which bpsk toggles and t_M stays in the window at f."""
     att = schmitt.attenuation(C_C, schmitt.input_capacitance(SCHMITT))
 
     def holds(a_vin: float) -> bool:
@@ -396,7 +382,7 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         f"i_lim_na = {d.i_ref * 1e9:.4g}",
         "",
         "[schmitt]",
-        "# inverting six-transistor Schmitt: sin in, bpsk out; inputs W*L >= 1 um2 (R1)",
+        "# inverting six-transistor Schmitt: sin in, bpsk out; inputs W*L >= 1 um2 for matching",
     ]
     lines += [f"{name} = {_size(size)}" for name, size in SCHMITT.items()]
     lines += ["", "[nor2]", f"n = {_size(NOR2['n'])}", f"p = {_size(NOR2['p'])}",
@@ -417,7 +403,7 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         f"r_xhigh_po_segments = {segments['res_xhigh_po'][0]}  # {segments['res_xhigh_po'][2] / 1e6:.4g} MOhm",
         f"r_xhigh_po_segment_um = {segments['res_xhigh_po'][1]:g}",
         f"r_w = {d.r_w:g}",
-        f"ic_units = {pick_.n_c}                     # I_c mirror: N_c output units over N_r reference units (R5)",
+        f"ic_units = {pick_.n_c}                     # I_c mirror: N_c output units over N_r reference units",
         f"ref_units = {pick_.n_r}",
         f"source_unit = {_size(MosSize(PFET, 0.42, SOURCE_L))}",
         f"switch = {_size(SWITCH)}",
@@ -425,7 +411,7 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         f"c_units = {d.c_units}                      # MIM units in each of C1 and C2",
         f"c_unit_w = {d.c_unit_w:g}",
         f"c_unit_l = {d.c_unit_l:g}",
-        f"c_par_ff = {d.c_par * 1e15:.3g}            # estimate until extraction (R5)",
+        f"c_par_ff = {d.c_par * 1e15:.3g}            # estimate until extraction",
         f"c_c_pf = {C_C * 1e12:g}                     # coupling capacitor, top plate on sin",
         "",
     ]
@@ -433,7 +419,7 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
 
 
 def stretch_verdict(rows: list[CornerFigures]) -> dict:
-    """The stretch range 11 to 21 MHz needs, at each corner, (1/2 + delta)/11 MHz + t_r < t_M < (1 - delta)/21 MHz - t_d."""
+    """{"verdict", "why"} of the stretch range: t_M inside its window at every corner."""
     s_lo, s_hi = window.range_limits(stretch=True)
     closed = []
     for r in rows:

@@ -1,20 +1,3 @@
-"""The power budget by part at the typical corner (architecture, section 2,
-budgets), and the power with the I_c source at four times its width, the
-planted fault of design review R4, ramp clipping included.
-
-    ramp:        P = vdd * I_c, while the ramp stays below its ceiling
-    reference:   P = vdd * (sum of its static branch currents)
-    clinv:       P = vdd * I_lim * (time its input is above V_M) / (time), per clinv
-    switching:   P = C_net * vdd^2 * f_net for each toggling net
-    Schmitt:     P = vdd * mean over a carrier period of its crowbar current,
-                 plus its switching
-
-With I_c at 4x the ramp clips at the ceiling, where the source leaves
-saturation, so the charge a half-cycle draws is C_tot * min(4 I_c t_h / C_tot,
-V_ceil): P = vdd * C_tot * (mean peak) * 2 f; the clinvs then trip on every
-half-cycle, each holding I_lim from its trip to its reset, and j_1, j_2,
-ph_tr and the DFF clock toggle at 2 f.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -59,11 +42,7 @@ def duty_current(i: float, on_time: float, period: float) -> float:
 
 def ramp_clipped(c_tot: float, i_c: float, f: float, v_ceil: float, vdd: float,
                  stretched_share: float = 0.25) -> float:
-    """Ramp power with clipping: vdd * C_tot * mean(min(I_c t_h / C_tot, V_ceil)) * (half-cycles a second).
-    Half-cycles are T/2 long, except that a stretched one (a share of the
-    ramps, 1/4 of half-cycle slots on random data: a flip in half the bits
-    merges two slots into one) lasts T; slots per second 2 f, ramps per second
-    2 f (1 - stretched_share)."""
+    """Ramp power (W) with each ramp clipped at V_ceil; `stretched_share` of the half-cycle slots merge in pairs."""
     if min(c_tot, i_c, f, v_ceil) <= 0:
         raise PowerError("ramp power needs positive C_tot, I_c, f and ceiling")
     t = 1.0 / f

@@ -57,7 +57,7 @@ def write(path: Path, pick_, schemes: dict, deltas_all: dict, budget: list, faul
              "models); passives are read from the kit's model files. Corners are the",
              "block's eleven at 1.0 V; f = 16 MHz and 400 mV peak at vin unless a table",
              "says otherwise. C_par and C_x are estimates until the first extraction",
-             f"(C_par = {d.c_par * 1e15:.2f} fF; design review, R5).", ""]
+             f"(C_par = {d.c_par * 1e15:.2f} fF; Design review of the plan, R5).", ""]
 
     # ---------------------------------------------------------------- scheme
     lines += ["## Bias scheme", "",
@@ -77,7 +77,7 @@ def write(path: Path, pick_, schemes: dict, deltas_all: dict, budget: list, faul
     lines += ["", f"The window at delta = 0 is {ns(window_share)} ns wide (+-{window_share / (1 / f_hi + 0.5 / f_lo) * 100:.0f} %"
               " about its centre). Chosen: scheme (b), the V_GS-referenced source: the least spread of the",
               "schemes the library can build now; (a) spends the whole window on its own, and (c) needs a",
-              "rectified-carrier detector and a switched-capacitor source not built yet (design notes, bias",
+              "rectified-carrier detector and a switched-capacitor source not built yet (Design notes, Bias",
               "scheme (c)). Under the kit's resistor and capacitor corners (not among the locked corners)",
               "(b) moves with R C and leaves the window; that crossing stays an open row of",
               "`make characterise`.", ""]
@@ -128,7 +128,7 @@ def write(path: Path, pick_, schemes: dict, deltas_all: dict, budget: list, faul
     over = power.over_target(budget)
     if over:
         lines += ["Over target: " + "; ".join(f"{p.name} by {(p.power - p.target) * 1e6:.2f} uW" for p in over) + "."]
-    lines += ["", f"With the I_c source at four times its width (the planted fault, R4): "
+    lines += ["", f"With the I_c source at four times its width (the planted fault of Design review of the plan, R4): "
               f"{power.total(faulted) * 1e6:.2f} uW, {(power.total(faulted) - power.total(budget)) * 1e6:.2f} uW more,"
               f" ramp clipping included; the power goal is set at the prediction plus 25 %:"
               f" {power.total(budget) * 1.25 * 1e6:.2f} uW.", ""]
@@ -170,6 +170,6 @@ def write(path: Path, pick_, schemes: dict, deltas_all: dict, budget: list, faul
               "  delays t_d and the recovery are first-order (C V / I) figures; the DFF set-up is taken",
               "  as two gate delays. Mismatch is not in the analysis: margin_mv's 40 seeds are not predicted.",
               "- The Schmitt inverts (bpsk is high while sin is low), so the low-pass servo takes bpsk, not",
-              "  bpsk_b, back into sin; from bpsk_b the loop would be positive (design notes, input bias).",
+              "  bpsk_b, back into sin; from bpsk_b the loop would be positive (Design notes, Input bias).",
               ""]
     path.write_text("\n".join(lines))

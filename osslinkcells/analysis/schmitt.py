@@ -1,24 +1,3 @@
-"""The quantizer: the Schmitt trigger from sin to bpsk, its trip points, its
-input bias and bpsk's duty error delta (architecture, section 2, "Quantizer
-and its input bias" and "Time threshold and bias"; design review, R1).
-
-The cell is the six-transistor CMOS Schmitt trigger of
-netlist/templates/schmitt.spice.j2:
-
-    vdd - MP1 - xp - MP2 - bpsk - MN2 - xn - MN1 - vss     gates: sin
-    MP3 from xp to vss, MN3 from vdd to xn                  gates: bpsk
-
-It inverts: bpsk is high while sin is low. A rising sin pulls bpsk low when
-it crosses V_H; a falling sin lets bpsk rise when it crosses V_L; V_H > V_L.
-bpsk_b (after the inv) is in phase with sin.
-
-Every device is nfet_01v8_lvt or pfet_01v8_lvt; the four input devices (n1,
-n2, p1, p2) have a gate area W*L >= 1 um2 for matching (design review, R1).
-Device currents come from the fitted EKV equation (osslinkcells.analysis.ekv);
-`params` is a function (model, L in um) -> ekv.Params of one corner, e.g.
-functools.partial(fit.params, corner="tt_27c"). Voltages in V, times in s,
-capacitances in F.
-"""
 from __future__ import annotations
 
 import math
@@ -34,7 +13,7 @@ F_CARRIER = 16e6
 DEVICES = ("n1", "n2", "n3", "p1", "p2", "p3")
 INPUTS = ("n1", "n2", "p1", "p2")
 MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
-WL_MIN_UM2 = 1.0                 # design review, R1: matching of the trip points
+WL_MIN_UM2 = 1.0                 # input gate area: matching of the trip points
 SCHEMES = ("fixed", "replica", "servo", "rc_servo")
 
 # Grid of the DC transfer (points of v_bpsk over the supply) and bisection steps:
@@ -76,8 +55,7 @@ class Scheme(typing.NamedTuple):
 # ---------------------------------------------------------------- sizes
 
 def check_sizes(sizes: dict) -> None:
-    """Six devices n1 n2 n3 p1 p2 p3, each a legal lvt size of its kind, and
-    W*L*fingers >= 1 um2 for the input devices (design review, R1)."""
+    """Raise ValueError unless n1 to p3 are legal lvt sizes of their kind and each input has W*L >= WL_MIN_UM2."""
     missing = [name for name in DEVICES if name not in sizes]
     if missing:
         raise ValueError(f"schmitt: size(s) {', '.join(missing)} missing; the cell needs {', '.join(DEVICES)}")
@@ -93,12 +71,12 @@ def check_sizes(sizes: dict) -> None:
         area = size.w * size.l * size.fingers
         if area < WL_MIN_UM2 - 1e-9:
             raise ValueError(f"schmitt: {name} has W*L = {area:g} um2, under the {WL_MIN_UM2:g} um2 "
-                             "the input devices need for matching (design review, R1)")
+                             "the input devices need for matching")
 
 
 def _devices(sizes: dict, params) -> dict[str, tuple[ekv.Params, float]]:
-    """name -> (Params, total W in um); a Params of another model or L is refused,
-    since the equation scales by W/L with its own L."""
+    """name -> (Params, total W in um), `params` being (model, L) -> ekv.Params of one corner.
+    A Params of another model or L is refused, since the equation scales by W/L with its own L."""
     check_sizes(sizes)
     found = {}
     for name in DEVICES:
@@ -119,12 +97,7 @@ def _devices(sizes: dict, params) -> dict[str, tuple[ekv.Params, float]]:
 # ---------------------------------------------------------------- DC solve
 
 def _stack(bottom, top, feedback, vin, vout, vdd):
-    """Current from bpsk into one input stack, in the stack's own sense (for the
-    pfets every voltage is measured down from vdd), with its middle node x from
-
-        I_1(V_GS = vin, V_DS = x) = I_2(vin - x, vout - x, V_SB = x) + I_3(vout - x, vdd - x, V_SB = x)
-
-    by bisection on x in [0, vdd]: the left side rises with x, the right falls."""
+    """Current from bpsk into one input stack in the stack's own sense, its middle node solved by KCL."""
     (p1, w1), (p2, w2), (p3, w3) = bottom, top, feedback
     vin, vout = np.broadcast_arrays(np.asarray(vin, float), np.asarray(vout, float))
     lo, hi = np.zeros(vin.shape), np.full(vin.shape, float(vdd))
@@ -138,9 +111,7 @@ def _stack(bottom, top, feedback, vin, vout, vdd):
 
 
 def net_current(devices: dict, v_sin, v_bpsk, vdd: float = VDD):
-    """g = I_MP2 - I_MN2: the current into bpsk (A). A DC state of the cell is a
-    root of g; g falls as v_sin rises (a higher input strengthens MN2's stack and
-    weakens MP2's)."""
+    """g = I_MP2 - I_MN2 (A), the current into bpsk; a DC state is a root, and g falls as v_sin rises."""
     d = devices
     down = _stack(d["n1"], d["n2"], d["n3"], v_sin, v_bpsk, vdd)
     up = _stack(d["p1"], d["p2"], d["p3"], vdd - np.asarray(v_sin, float), vdd - np.asarray(v_bpsk, float), vdd)
@@ -148,10 +119,7 @@ def net_current(devices: dict, v_sin, v_bpsk, vdd: float = VDD):
 
 
 def transfer(sizes: dict, params, vdd: float = VDD, points: int = GRID) -> tuple[np.ndarray, np.ndarray]:
-    """The whole DC transfer as v_sin(v_bpsk): for each v_bpsk inside (0, vdd) the
-    one v_sin with g = 0 (g is monotonic in v_sin), by bisection over -vdd to 2 vdd.
-    Points whose v_sin lies outside that range (bpsk within a few mV of a rail)
-    are left out."""
+    """The DC transfer as (v_sin, v_bpsk) arrays; bpsk within a few mV of a rail is left out."""
     devices = _devices(sizes, params)
     v_bpsk = np.linspace(0.0, vdd, points + 2)[1:-1]
     lo, hi = np.full(v_bpsk.shape, -vdd), np.full(v_bpsk.shape, 2 * vdd)
@@ -179,26 +147,7 @@ def _vertex(x: np.ndarray, y: np.ndarray, k: int) -> float:
 
 
 def trip_points(sizes: dict, params, vdd: float = VDD) -> Trips:
-    """V_H and V_L (V) by a full DC solve of the cell.
-
-    With the middle nodes solved from their KCL (see _stack), the cell's DC
-    states are the roots in v_bpsk of g(v_sin, v_bpsk) = I_MP2 - I_MN2 = 0.
-    Written as v_sin(v_bpsk) (`transfer`) the states form an S: the high
-    branch (v_bpsk near vdd), the unstable middle branch and the low branch.
-    A rising sin follows the high branch until it folds, so
-
-        V_H = the local maximum of v_sin(v_bpsk), walking down from v_bpsk = vdd,
-        V_L = the local minimum of v_sin(v_bpsk), walking up from v_bpsk = 0,
-
-    refined by a parabola through the grid's three nearest points. Hysteresis
-    exists only if V_H's fold lies above V_L's; otherwise ValueError.
-
-    Why the full solve and not the textbook condition I_MN1 = I_MN3 at
-    V_sin - V_xn = V_T(MN2): at 1.0 V the lvt devices switch in weak and
-    moderate inversion, where no V_T marks MN2 turning on, and bpsk sags
-    below vdd before the fold. The fold of the full solve is what a DC
-    sweep of the circuit shows.
-    """
+    """V_H and V_L (V), the folds of the full DC transfer; ValueError if there is no hysteresis."""
     v_sin, v_bpsk = transfer(sizes, params, vdd)
     k = len(v_sin) - 1
     while k > 0 and v_sin[k - 1] > v_sin[k]:
@@ -214,8 +163,7 @@ def trip_points(sizes: dict, params, vdd: float = VDD) -> Trips:
 # ---------------------------------------------------------------- duty error
 
 def least_amplitude(v_h: float, v_l: float, v_bias: float) -> float:
-    """A_min = max(V_H - v_bias, v_bias - V_L): the least peak amplitude at sin
-    for which sin = v_bias + A sin(wt) crosses both trip points."""
+    """A_min = max(V_H - v_bias, v_bias - V_L) (V), the least peak at sin that crosses both trip points."""
     if not v_h > v_l:
         raise ValueError(f"schmitt: V_H = {v_h} V must lie above V_L = {v_l} V")
     return max(v_h - v_bias, v_bias - v_l)
@@ -223,19 +171,7 @@ def least_amplitude(v_h: float, v_l: float, v_bias: float) -> float:
 
 def duty_error(v_h: float, v_l: float, v_bias: float, amplitude: float,
                t_rise: float = 0.0, t_fall: float = 0.0, f: float = F_CARRIER) -> float:
-    """delta = duty(bpsk high) - 1/2 for sin = v_bias + A sin(wt):
-
-        bpsk falls at wt_1 = asin(h)        (sin rising through V_H),  h = (V_H - v_bias)/A
-        bpsk rises at wt_2 = pi - asin(l)   (sin falling through V_L), l = (V_L - v_bias)/A
-        high for 2 pi - (wt_2 - wt_1) = pi + asin(h) + asin(l)
-
-        delta = (asin(h) + asin(l)) / (2 pi) + (t_fall - t_rise) * f
-
-    t_fall: delay from the V_H crossing to bpsk's fall; t_rise: from the V_L
-    crossing to bpsk's rise (a later fall lengthens the high). A bias above the
-    centre makes delta negative: sin stays above V_H longer, bpsk low longer.
-    ValueError if A < A_min (sin does not cross both trip points: no toggling).
-    """
+    """delta = duty(bpsk high) - 1/2 for sin = v_bias + A sin(wt); ValueError if A < A_min (no toggling)."""
     if not amplitude > 0:
         raise ValueError(f"schmitt: amplitude {amplitude} V must be positive")
     if not f > 0:
@@ -276,16 +212,8 @@ def _bisect(func, lo: float, hi: float, what: str) -> float:
 # ---------------------------------------------------------------- input bias
 
 def replica_bias(sizes: dict, params, vdd: float = VDD) -> float:
-    """v_bias of a replica: a copy of the whole cell (MN1 MN2 MP1 MP2 with the
-    feedback MN3 MP3, same sizes) whose sin is tied to its bpsk, so the copy
-    sits at its own trip
-
-        g(v, v) = 0,
-
-    and drives the Schmitt's sin through a large resistance. It follows the
-    cell's devices over corners, but lands on the middle branch of the S, not
-    on the centre (V_H + V_L)/2. ValueError if the tied copy has more than one
-    state (it would latch, not bias)."""
+    """v_bias of a copy of the cell with sin tied to bpsk. It lands on the middle branch, not on the
+    centre (V_H + V_L)/2; ValueError if the copy has more than one state (it would latch)."""
     devices = _devices(sizes, params)
     v = np.linspace(0.0, vdd, GRID)
     g = net_current(devices, v, v, vdd)
@@ -298,12 +226,7 @@ def replica_bias(sizes: dict, params, vdd: float = VDD) -> float:
 
 def servo_bias(v_h: float, v_l: float, amplitude: float | None = None,
                t_rise: float = 0.0, t_fall: float = 0.0, f: float = F_CARRIER) -> float:
-    """v_bias of an integrating duty servo: it moves the bias until delta = 0,
-
-        asin((V_H - v_bias)/A) + asin((V_L - v_bias)/A) = -2 pi f (t_fall - t_rise),
-
-    solved by bisection (delta falls as v_bias rises). With equal delays the
-    solution is the centre (V_H + V_L)/2 at any A, so A may be left out then."""
+    """v_bias of an integrating duty servo (delta = 0); A may be left out only with equal delays."""
     if not v_h > v_l:
         raise ValueError(f"schmitt: V_H = {v_h} V must lie above V_L = {v_l} V")
     if amplitude is None:
@@ -316,15 +239,7 @@ def servo_bias(v_h: float, v_l: float, amplitude: float | None = None,
 
 def rc_servo_bias(v_h: float, v_l: float, amplitude: float, vdd: float = VDD,
                   t_rise: float = 0.0, t_fall: float = 0.0, f: float = F_CARRIER) -> float:
-    """v_bias of a plain low-pass servo: bpsk through a large poly resistance
-    into sin, no integrator. sin's bias settles at bpsk's mean,
-
-        v_bias = vdd * (1/2 + delta(v_bias)),
-
-    a loop of finite gain: the offset (V_H + V_L)/2 - vdd/2 shrinks by
-    1 + vdd * |d delta / d v_bias| only. The feedback must come from bpsk,
-    which is inverted w.r.t. sin; bpsk_b is in phase with sin and would make
-    the loop positive (a bias above the centre lengthens bpsk_b's high)."""
+    """v_bias of a plain low-pass of bpsk into sin: bpsk's mean. From bpsk_b the loop would be positive."""
     lo, hi = _toggling(v_h, v_l, amplitude)
     return _bisect(lambda vb: vb - vdd * (0.5 + duty_error(v_h, v_l, vb, amplitude, t_rise, t_fall, f)),
                    lo, hi, "the low-pass servo")
@@ -332,16 +247,7 @@ def rc_servo_bias(v_h: float, v_l: float, amplitude: float, vdd: float = VDD,
 
 def scheme(name: str, sizes: dict, params, amplitude: float, vdd: float = VDD,
            t_rise: float = 0.0, t_fall: float = 0.0, f: float = F_CARRIER) -> Scheme:
-    """One input-bias scheme at amplitude A at sin:
-
-        fixed     v_bias = vdd/2 (the plain bias design review R1 warns about)
-        replica   v_bias = replica_bias
-        servo     v_bias = servo_bias (integrating: delta = 0)
-        rc_servo  v_bias = rc_servo_bias (plain low-pass of bpsk)
-
-    least_amplitude: A_min = max(V_H - v_bias, v_bias - V_L) for a bias that
-    does not depend on A (fixed, replica); (V_H - V_L)/2 for the servos, the
-    least at which any bias toggles bpsk. delta = duty_error at A."""
+    """One input-bias scheme (fixed at vdd/2, replica, servo, rc_servo) at amplitude A at sin."""
     if name not in SCHEMES:
         raise ValueError(f"schmitt: unknown bias scheme {name!r}; known: {', '.join(SCHEMES)}")
     trips = trip_points(sizes, params, vdd)
@@ -371,14 +277,7 @@ def delta_for_scheme(name: str, sizes: dict, params, amplitude: float, vdd: floa
 # ---------------------------------------------------------------- coupling
 
 def input_capacitance(sizes: dict) -> float:
-    """C_sin (F): the gates on sin, MN1 MN2 MP1 MP2,
-
-        C_sin = sum (C_ox * W * L + 2 * C_GO * W) * fingers,
-
-    the channel's full oxide capacitance (strong inversion; in weak inversion
-    it is less, so the estimate errs towards more attenuation) and both
-    overlaps; the Miller share of MN2's and MP2's drain overlap is left out
-    (under 1 fF at these sizes)."""
+    """C_sin (F): full oxide and both overlaps of the four input gates, an estimate on the high side."""
     check_sizes(sizes)
     total = 0.0
     for name in INPUTS:

@@ -1,22 +1,3 @@
-"""The error-free timing window and its shares (architecture, section 2, time
-threshold and bias; senses and edges; design review, R2).
-
-A carrier at f is decoded without error while
-
-    (1/2 + delta)/f + t_r  <  t_M  <  (1 - delta)/f - t_d
-
-delta: the quantizer's duty error (the longer normal half is (1/2 + delta)/f,
-the shortest stretched half (1 - delta)/f); t_r: the time a ramp gains from
-its pedestal, t_r = C_tot V_ped / I_c; t_d: clinv, inverter, NOR and DFF
-set-up, from the ramp's crossing of V_M to ph_tr's fall. The binding rows ask
-for f_low <= 14 MHz and f_high >= 18 MHz at every corner (the limits are read
-from the locked specification, not retyped).
-
-Two flips one period apart put the next trip t_M after the first stretched
-half ends, so ph_tr must be high again before then:
-
-    t_reset + t_recover + t_inv + t_NOR  <  t_M,min - slack
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -146,9 +127,7 @@ def t_recover(c_out: float, i_pullup: float, vdd: float) -> float:
 
 def clinv_fall(c: Clinv, i_lim: float, v_m: float, slope: float, c_out: float, vdd: float,
                steps: int = 4000) -> float:
-    """Delay from the ramp's crossing of V_M to clinv out at vdd/2: integrate
-    C_out dv/dt = I_pullup(v_in, v) - I_n(v_in, v) with v_in = V_M + slope t,
-    from 0.1 V below V_M (out at vdd there, a stated start) to out = vdd/2."""
+    """Delay (s) from the ramp's crossing of V_M to clinv out at vdd/2, integrated from 0.1 V below V_M."""
     if slope <= 0:
         raise WindowError("the ramp must rise")
     vbias_sg = diode_vgs(c.lim, c.wlim, i_lim)

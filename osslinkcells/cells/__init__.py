@@ -1,4 +1,3 @@
-"""The demodulator's cells, each a layout generator beside a netlist template."""
 from . import clinv, dff, inv, nor2, schmitt
 
 CELLS = {"inv": inv, "clinv": clinv, "nor2": nor2, "schmitt": schmitt, "dff": dff}

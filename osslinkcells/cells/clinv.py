@@ -1,16 +1,3 @@
-"""clinv: the current-limited inverter that judges a ramp against V_M
-(ports in, out, vbias, vdd, vss).
-
-A limiter pfet (gate vbias, mirrored from the bias cell) in series with the
-inverter's pfet limits the pull-up, so out falls once the nfet's current at
-v(in) exceeds the limiter's: that input voltage is V_M (architecture,
-section 2, Decision margin). The limited pull-up also sets out's recovery
-after the ramp is reset (R2).
-
-Layout: right column the inverter (nfet under its pfet), left column the
-limiter pfet; the node mid joins the limiter's drain and the inverter pfet's
-source on their near straps.
-"""
 from __future__ import annotations
 
 from ..layout import Cell

@@ -1,32 +1,3 @@
-"""dff: the static falling-edge D flip-flop that samples bpsk_b on ph_tr's fall
-(ports d, clk, q, vdd, vss; architecture, section 2, senses and edges).
-
-Schematic (templates/dff.spice.j2): clkb = not clk and clkp = not clkb from
-the cell's own two inverters; the master is a transmission gate d -> m1 that
-conducts while clk is high, the inverter m1 -> m2, and the feedback
-m2 -> mf -> m1 through an inverter and a gate that conducts while clk is low;
-the slave is the same on the other phase (m2 -> s1, s1 -> s2 -> sf -> s1);
-q = not s1 from an inverter of its own, outside the slave's loop.
-
-Layout: eleven columns of one nfet (over the p tap, vss) and one pfet (under
-the n tap, vdd, in one nwell), every device single-finger at the [dff] sizes,
-with the source on the left and the drain on the right:
-
-    inv clk>clkb | inv clkb>clkp | gate d:m1 | inv m1>m2 | inv m2>mf | gate mf:m1 |
-    gate m2:s1 | inv s1>s2 | inv s2>sf | gate sf:s1 | inv s1>q
-
-An inverter's sources are jumped to the rails and its drains joined by a met1
-line at the column's right edge; a gate's two diffusions are joined by a met1
-line at each edge. A line is M1_1 wide at the device's edge, END - M1_1 from
-the gate bars (m1.2), so it passes them. Between two columns, a met1 stub at
-the height between the facing gate bars joins a line to the next column's
-inverter gate or to the next gate's line. What is not next door goes in met2:
-m1 and s1 on a track across the nfet diffusions, m2 on one across the pfet
-diffusions (where a via pad on a line comes closer than m1.2 to the strap the
-line starts from, met1 fills the notch), and clkb on a band over the gate bars
-that steps between the nfet's and the pfet's bar height where the gates change
-phase; clkp is a met3 band over both heights, reached by stacks at its gates.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -40,28 +11,27 @@ from . import rows
 
 PORTS = ["d", "clk", "q", "vdd", "vss"]
 
-# Left to right. ("inv", gate, out): sources on the rails, out on the right
-# line. ("gate", left, right, nfet gate, pfet gate): a transmission gate.
+# Columns left to right: ("inv", gate, out) or ("gate", left, right, nfet gate, pfet gate)
 COLUMNS = (
     ("inv", "clk", "clkb"),
     ("inv", "clkb", "clkp"),
-    ("gate", "d", "m1", "clkp", "clkb"),      # master input: conducts while clk is high
+    ("gate", "d", "m1", "clkp", "clkb"),      # master input, clk high
     ("inv", "m1", "m2"),
     ("inv", "m2", "mf"),
-    ("gate", "mf", "m1", "clkb", "clkp"),     # master feedback: while clk is low
-    ("gate", "m2", "s1", "clkb", "clkp"),     # slave input: while clk is low
+    ("gate", "mf", "m1", "clkb", "clkp"),     # master feedback, clk low
+    ("gate", "m2", "s1", "clkb", "clkp"),     # slave input, clk low
     ("inv", "s1", "s2"),
     ("inv", "s2", "sf"),
-    ("gate", "sf", "s1", "clkp", "clkb"),     # slave feedback: while clk is high
+    ("gate", "sf", "s1", "clkp", "clkb"),     # slave feedback, clk high
     ("inv", "s1", "q"),
 )
-TRACKS = {"m1": "n", "s1": "n", "m2": "p"}    # nets joined in met2 over the nfets ("n") or under the pfets ("p")
-CLKB, CLKP = "clkb", "clkp"                   # clkb in a met2 band, clkp in a met3 band
+TRACKS = {"m1": "n", "s1": "n", "m2": "p"}    # met2 track side per net
+CLKB, CLKP = "clkb", "clkp"                   # met2 band, met3 band
 
 VIA_PAD = snap_up(rules.VIA_1A + 2 * rules.VIA_5A)      # met1/met2 pad of a via (via.5a, m2.5)
 STACK_PAD = snap_up(rules.VIA2_1A + 2 * rules.VIA2_4A)  # met2 pad under a via2 (via2.4a)
 MET3_PAD = snap_up(rules.VIA2_1A + 2 * rules.M3_4)      # met3 pad over a via2 (m3.4)
-# A track's centre from the gate bar's: half a stack pad, m2.2, half a via pad.
+# Track centre to gate bar centre
 TRACK_OFFSET = snap_up(STACK_PAD / 2 + rules.M2_2 + VIA_PAD / 2)
 assert mos.END - rules.M1_1 >= rules.M1_2 - 1e-9        # an edge line passes the gate bar by m1.2
 
@@ -72,9 +42,9 @@ class Column:
     x: float
     mn: Placed
     mp: Placed
-    left: Box | None = None       # met1 lines joining the n and p diffusions at the edges
+    left: Box | None = None       # met1 edge lines
     right: Box | None = None
-    left_bars: dict | None = None  # the straps each line joins, by row ("n", "p")
+    left_bars: dict | None = None  # straps each line joins, by row
     right_bars: dict | None = None
 
     @property
@@ -122,7 +92,7 @@ def draw(layout, sizes: dict, name: str = "dff") -> Cell:
     right_end = round(cols[-1].x + width, 6)
     vss, vdd = frame.rails(cell, -rows.MARGIN, round(right_end + rows.MARGIN, 6))
 
-    # Heights: the gate bars' centres, the gap between the facing bars, the met2 tracks.
+    # Heights of bars, gap, tracks
     gn, gp = cols[0].mn.port("g"), cols[0].mp.port("g")
     y_level = {"n": gn.cy, "p": gp.cy}
     gap = (gn.y1, gp.y0)
@@ -142,7 +112,7 @@ def draw(layout, sizes: dict, name: str = "dff") -> Cell:
             col.left = cell.box("met1", col.x, ns.y0, round(col.x + rules.M1_1, 6), ps.y1)
             col.left_bars = {"n": ns, "p": ps}
 
-    # Next door: a stub at the gap's height from a right line to the next inverter's gate or gate's left line.
+    # Stubs to the next column
     for i in range(len(cols) - 1):
         here, there = cols[i], cols[i + 1]
         if there.gate_net == here.right_net:
@@ -150,7 +120,7 @@ def draw(layout, sizes: dict, name: str = "dff") -> Cell:
         elif there.left_net == here.right_net:
             cell.box("met1", here.right.x0, gap[0], there.left.x1, gap[1])
 
-    # met2 tracks: a via on every edge line of the net, one band through them.
+    # met2 tracks
     bands: dict[str, list[tuple[float, float]]] = {"n": [], "p": []}
     for net, row in TRACKS.items():
         ends = sorted((line.cx, bars[row]) for col in cols
@@ -182,8 +152,7 @@ def draw(layout, sizes: dict, name: str = "dff") -> Cell:
 
 
 def _fill_notch(cell: Cell, pad: Box, bar: Box) -> None:
-    """met1 between a via pad on an edge line and the strap the line starts from,
-    where they overlap in x and lie closer than m1.2: the gap would be a notch."""
+    """met1 over a gap under m1.2 between a via pad and the strap below it, which would be a notch."""
     x0, x1 = max(pad.x0, bar.x0), min(pad.x1, bar.x1)
     y0, y1 = (bar.y1, pad.y0) if bar.y1 <= pad.y0 else (pad.y1, bar.y0)
     if x1 > x0 and 0 < y1 - y0 < rules.M1_2 - 1e-9:
@@ -191,10 +160,7 @@ def _fill_notch(cell: Cell, pad: Box, bar: Box) -> None:
 
 
 def _clocks(cell: Cell, cols: list[Column], y_level: dict[str, float]) -> None:
-    """clkb: a met2 band from the clkp inverter's gate through every gate's clkb bar,
-    stepping between the nfet's and the pfet's bar height in the column gap before
-    a gate whose clkb bar is on the other side. clkp: a met3 band over both heights,
-    with a stack from met1 at each clkp bar and at the clkp inverter's out line."""
+    """The clkb band in met2 and the clkp band in met3, with their vias to the gate bars."""
     gates = [(i, col) for i, col in enumerate(cols) if col.kind == "gate"]
     driver = next(i for i, col in enumerate(cols) if col.kind == "inv" and col.right_net == CLKP)
     if cols[driver].gate_net != CLKB:
@@ -212,7 +178,7 @@ def _clocks(cell: Cell, cols: list[Column], y_level: dict[str, float]) -> None:
     level = side_of_clkb(gates[0][1])
     other = {"n": "p", "p": "n"}
 
-    # clkb band, as (x, level) corners.
+    # clkb band corners
     x = centre(cols[driver])
     via_stack(cell, "met1", "met2", x, y_level[level])
     path = [(x, level)]
@@ -230,9 +196,7 @@ def _clocks(cell: Cell, cols: list[Column], y_level: dict[str, float]) -> None:
         ya, yb = sorted((y_level[la], y_level[lb]))
         cell.box("met2", round(min(xa, xb) - h, 6), round(ya - h, 6), round(max(xa, xb) + h, 6), round(yb + h, 6))
 
-    # clkp stacks: each gate's clkp bar, and the driver's out line on the height
-    # the clkb band does not take there, moved out past the line so that its met1
-    # pad keeps m1.2 from the driver's gate bar.
+    # clkp stacks; the driver's sits past its out line to keep m1.2 from its gate bar.
     first = side_of_clkb(gates[0][1])
     line = cols[driver].right
     spots = [(round(line.x0 + VIA_PAD / 2, 6), y_level[other[first]])]

@@ -1,8 +1,3 @@
-"""inv: the static inverter (ports in, out, vdd, vss).
-
-Layout: nfet over the p tap, pfet under the n tap, gate bars joined in met1
-(in), drains joined by a met2 strap (out), sources jumped to the rails.
-"""
 from __future__ import annotations
 
 from ..layout import Cell

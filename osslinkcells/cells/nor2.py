@@ -7,20 +7,18 @@ from . import rows
 
 PORTS = ["a", "b", "y", "vdd", "vss"]
 
-# Nets of the regions of each strip, left to right, and which strap lies near
-# the diffusion (the other goes to the rail as the outer bar). None: a region
-# without contacts, the node between two series gates.
+# Region nets left to right; None: the uncontacted node between series gates
 N_REGIONS = ("vss", "y", "vss")
 P_REGIONS = ("vdd", None, "y")
 
 
 def strip_width(size: mos.MosSize) -> float:
-    """Width of a strip of two single-finger gates: two end regions, two gates, one region between."""
+    """Width of a strip of two single-finger gates."""
     return round(2 * mos.END + 2 * size.l + mos.MID, 6)
 
 
 def _strip(layout, name: str, size: mos.MosSize, regions: tuple, near: str) -> Cell:
-    """One strip of two gates, each gate a net of its own (ports g0, g1), a strap port per contacted net."""
+    """One strip of two gates (ports g0, g1) and a strap port per contacted net."""
     size.check()
     if size.fingers != 1:
         raise LayoutError(f"{name}: nor2 draws one finger per device, got {size.fingers} fingers "
@@ -29,7 +27,7 @@ def _strip(layout, name: str, size: mos.MosSize, regions: tuple, near: str) -> C
 
 
 def _contact_x(placed, index: int, size: mos.MosSize) -> float:
-    """x of the contact column of region index (0 = left end) of a placed strip (not mirrored about y)."""
+    """x of the contact column of region index (0 = left end) of a placed strip, not mirrored about y."""
     half = rules.LICON_1 / 2
     if index == 0:
         return round(placed.dx + rules.LICON_5C + half, 6)

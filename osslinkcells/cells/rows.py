@@ -1,29 +1,20 @@
-"""What the CMOS cells share: an nfet row over a p tap (vss), a pfet row under an
-n tap (vdd) in one nwell, and the spacings that hold between them.
-
-Vertical order, bottom to top: p tap rail (vss), nfet straps, nfet diffusion,
-nfet gate bar, pfet gate bar, pfet diffusion, pfet straps, n tap rail (vdd).
-The pfets are mirrored about x so their gate bars face the nfets'.
-"""
 from __future__ import annotations
 
 from ..layout import Box, Cell, via_stack
 from ..primitives import mos, tap
 from ..tech import rules
 
-RAIL_GAP = 0.20          # strap to rail: li.3 (0.17) between stripe ends and the tap's li1, m1.2 between metals
-# Diffusion to diffusion across the gate bars: two poly bars with their contacts
-# and npc.2 (0.27) between the two npc layers, each reaching licon.9 + psdm.5a,
-# one contact and licon.15 (0.505 um) past its diffusion.
+RAIL_GAP = 0.20          # strap to rail: li.3 and m1.2
+# n to p diffusion across the gate bars: two npc boxes npc.2 apart
 GATE_GAP = 1.30
 assert GATE_GAP >= 2 * (mos.POLY_BAR_Y + rules.LICON_8 + rules.LICON_1 + rules.LICON_15) + 0.27 - 1e-9
-COLUMN_GAP = 0.80        # diffusion to diffusion side by side: psd.1 (0.38) and lvtn.2 (0.38) between implants
+COLUMN_GAP = 0.80        # diffusion to diffusion side by side: psd.1 and lvtn.2
 MARGIN = 0.20            # rails and wells past the outermost device
 STRAPS = 2 * mos.BAR + mos.BAR_GAP   # depth of the near and the outer bar below a diffusion
 
 
 class Rows:
-    """Frame of one cell: y of the nfet and pfet diffusions and of the rails."""
+    """y of the nfet and pfet diffusions and of the rails in one cell."""
 
     def __init__(self, wn: float, wp: float):
         self.y_n = round(STRAPS + RAIL_GAP + tap.HEIGHT, 6)          # nfet diffusion bottom
@@ -32,11 +23,11 @@ class Rows:
         self.y_vdd = round(self.y_p + STRAPS + RAIL_GAP, 6)            # n tap bottom
 
     def rails(self, cell: Cell, x0: float, x1: float) -> tuple[Box, Box]:
-        """The p tap (vss) at y = 0, the n tap (vdd) on top, and the nwell around the pfets and the n tap."""
+        """The p tap (vss) at y = 0, the n tap (vdd) on top and the nwell; returns their met1 rails."""
         layout = cell.layout
         ptap = cell.place(tap.draw(layout, f"{cell.name}_ptap", "p", round(x1 - x0, 6)), x0, 0)
         ntap = cell.place(tap.draw(layout, f"{cell.name}_ntap", "n", round(x1 - x0, 6)), x0, self.y_vdd)
-        # nwell: encloses the n tap and the pdiff by NWELL_5, stays DIFF_NWELL from the ndiff.
+        # nwell over pfets and n tap
         bottom = round(self.y_ntop + rules.DIFF_NWELL + 0.16, 6)
         assert bottom <= self.y_ntop + GATE_GAP - rules.NWELL_5
         top = round(self.y_vdd + tap.HEIGHT + rules.NWELL_5, 6)
@@ -69,10 +60,7 @@ def join_horizontal(cell: Cell, left: Box, right: Box) -> Box:
 
 
 def met2_link(cell: Cell, a: tuple[float, float], b: tuple[float, float]) -> Box:
-    """Vias met1->met2 at a and b, and a met2 path between them: vertical at a's x, then horizontal.
-
-    Returns the vertical segment, on which the caller may put a port.
-    """
+    """Vias met1->met2 at a and b joined in met2, vertical at a's x then horizontal; returns the vertical."""
     pad = via_stack(cell, "met1", "met2", *a)["met2"]
     via_stack(cell, "met1", "met2", *b)
     h = pad.width / 2
@@ -89,7 +77,6 @@ def device_width(size: mos.MosSize) -> float:
 
 
 def drain_x(placed, size: mos.MosSize) -> float:
-    """x of the first drain stripe of a placed device (not mirrored about y): one
-    region past the first gate, MID / 2 from it (an end region's contact sits there too)."""
+    """x of the first drain stripe of a placed device, not mirrored about y."""
     assert abs(mos.MID / 2 - (mos.END - rules.LICON_5C - rules.LICON_1 / 2)) < 1e-9
     return round(placed.dx + mos.END + size.l + mos.MID / 2, 6)

@@ -10,9 +10,7 @@ class CheckError(Exception):
 
 
 def read_gds(gds_path, cell_name: str | None = None, named_by: str = "") -> tuple[db.Layout, db.Cell]:
-    """The layout of a GDS file and its cell cell_name or, with no name, its one top cell.
-
-    named_by says in the errors what names the cell (e.g. "the rings file")."""
+    """The layout of a GDS file and its cell cell_name, or its one top cell; named_by goes into the errors."""
     path = Path(gds_path)
     if not path.is_file():
         raise CheckError(f"no GDS file {path}")

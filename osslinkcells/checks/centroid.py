@@ -34,11 +34,9 @@ def _um(value: float, dbu: float) -> float:
 
 
 def trace(gds_path, names: list[str]) -> dict:
-    """The units of each named capacitor and the other capm of the GDS.
+    """{"units": {name: [(um2, x, y), ...]}, "dummies": n, "others": {label: n}, "problems": [...]} of a GDS.
 
-    Returns {"units": {name: [(area, cx, cy), ...] in um2 and um}, "dummies": n,
-    "others": {label: n}, "problems": [...] (floating plates, labels missing,
-    capacitors shorted together)}. Raises CheckError if the GDS can't be read."""
+    Raises CheckError if the GDS can't be read."""
     layout, top = read_gds(gds_path)
     top.flatten(True)
     dbu = layout.dbu
@@ -61,7 +59,7 @@ def trace(gds_path, names: list[str]) -> dict:
         l2n.connect(regions[n], text)
     l2n.extract_netlist()
 
-    # Every label's net, by probing its metal at the text.
+    # Label nets
     label_nets: dict[str, set[int]] = {}
     for n, k in texts:
         shapes = top.shapes(_index(layout, f"{n}.{k}"))

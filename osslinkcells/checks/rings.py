@@ -37,8 +37,7 @@ def _box(values, dbu: float) -> db.Box:
 
 
 def _sides(o: db.Box, i: db.Box) -> list[tuple[str, db.Box, str, int, int, int, int]]:
-    """Each side's strip of the band, its axis, the ends of the band's centre
-    line along it and the span of its own part (between the corner squares)."""
+    """Each side's strip, axis, centre-line ends and own span between the corner squares."""
     mx0, mx1 = (o.left + i.left) // 2, (i.right + o.right) // 2
     my0, my1 = (o.bottom + i.bottom) // 2, (i.top + o.top) // 2
     return [("bottom", db.Box(o.left, o.bottom, o.right, i.bottom), "x", mx0, mx1, i.left, i.right),

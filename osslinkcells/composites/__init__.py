@@ -1,29 +1,3 @@
-"""Composites (architecture, section 4): the current mirror and the matched pair
-on one row of unit devices in a guard ring, and what they share.
-
-A unit is two fingers of W/L sharing their drain (S G D G S): the unit holds
-both directions of current, so any difference between a gate's two sides
-cancels inside the unit, and units of different drains can stand next to each
-other in any order, sharing only sources. The row is
-
-    dummy | unit | unit | ... | unit | dummy
-
-on one diffusion strip, with one dummy finger of the same W/L at each end
-whose gate, and both of whose diffusions, are on the source net s: it is off
-at any bias, and LVS drops it as a shorted device on both sides.
-
-Drawn like osslinkcells.primitives.mos (diffusion horizontal, gates vertical):
-each diffusion region carries a contact column and an li1 stripe down to its
-met1 bar below the row (the stripes of the outer bars pass under the nearer
-ones, li1 under met1); each gate a poly contact above the diffusion and an li1
-pad, with an mcon straight on it for the nearest gate bar or an li1 stripe up
-to an outer gate bar. A dummy's gate pad is joined in li1 to the stripe of
-the end region beside it.
-
-The cell's ring (osslinkcells.primitives.ring) has the row's extent grown by
-mos_cells.CLEAR as its hole: a p ring for nfet rows, an n ring and its nwell
-for pfet rows. Its declaration is on the cell's `rings`.
-"""
 from __future__ import annotations
 
 import math
@@ -60,13 +34,7 @@ def check_count(what: str, value) -> None:
 
 
 def spread(many: str, few: str, n_many: int, n_few: int) -> str:
-    """n_few units of `few` spread evenly among n_many of `many`, one letter a unit.
-
-    The k-th `few` unit's ideal place is (2k + 1) N / (2 n_few) - 1/2 of N = n_many + n_few
-    places, symmetric about the row's middle; each is rounded toward the middle (a place
-    on the middle itself, down), so the pattern is a palindrome wherever one exists.
-    Places stay at least N / n_few >= 2 apart before rounding and so never collide.
-    """
+    """n_few units of `few` spread evenly among n_many of `many`, one letter a unit; a palindrome where one exists."""
     if n_few > n_many:
         raise LayoutError(f"spread: {n_few} units of {few!r} cannot be spread among {n_many}")
     total = n_many + n_few
@@ -86,8 +54,7 @@ def fingers(units: str) -> str:
 
 
 def _even(x0: float, x1: float) -> tuple[float, float]:
-    """x0, x1 with x1 moved out one grid step if needed, so the width is an even number
-    of steps and the box's centre (where a port's label goes) lies on the grid."""
+    """x0, x1 with x1 moved out a grid step where needed so the box's centre (a label's point) is on the grid."""
     if round((x1 - x0) / rules.GRID) % 2:
         x1 = round(x1 + rules.GRID, 6)
     return x0, x1
@@ -103,12 +70,8 @@ def draw_row(layout, name: str, model: str, w: float, l: float, units: str, drai
              diode: str | None = None) -> Cell:
     """One row of units with a dummy at each end; ports on the met1 bars.
 
-    units: one letter a unit, left to right; drain and gate: each letter's drain and gate
-    net; diff_bars: the diffusion nets' bars from the nearest (just below the diffusion)
-    outwards, source among them; gate_bars: the gate nets' bars from the nearest (over the
-    poly contacts) upwards. diode: a net that is both the nearest diffusion bar and the
-    nearest gate bar, joined by met1 over each of its drain regions (a diode connection).
-    """
+    units: a letter a unit, left to right; diff_bars and gate_bars: nets, nearest the row
+    first; diode: a net nearest on both sides, joined drain to gate."""
     check_model(model, w, l)
     if not units:
         raise LayoutError("a row needs at least one unit")
@@ -136,12 +99,12 @@ def draw_row(layout, name: str, model: str, w: float, l: float, units: str, drai
     centres += [round(width - rules.LICON_5C - HALF, 6)]
     ys = mos._contacts(w)
     stripe_top = round(ys[-1] + HALF + rules.LI_5, 6)
-    # Poly contacts above the diffusion: licon.14 / licon.9 + psdm.5a kept (mos.POLY_BAR_Y).
+    # Poly contact rows
     p0 = round(w + mos.POLY_BAR_Y, 6)
     c0 = round(p0 + rules.LICON_8, 6)
     c1 = round(c0 + rules.LICON_1, 6)
     p1 = round(c1 + rules.LICON_8, 6)
-    # Diffusion bars downwards, gate bars upwards; bar k is GAP (m1.2) past bar k - 1.
+    # Bars: diffusion down, gates up
     dbar = {net: (round(-k * (BAR + GAP) - BAR, 6), round(-k * (BAR + GAP), 6)) for k, net in enumerate(diff_bars)}
     gbar = {gate_bars[0]: (round(c0 - rules.M1_5, 6), round(c1 + rules.M1_5, 6))}
     top = gbar[gate_bars[0]][1]
@@ -205,8 +168,7 @@ def _diff_box(row: Cell) -> tuple[float, float, float, float]:
 
 
 def ringed(layout, name: str, row: Cell, model: str, ports: Sequence[str]) -> Cell:
-    """The row at no move inside its guard ring (hole: the row's extent grown by
-    mos_cells.CLEAR); ports: the row's, in order, then b or w from the ring."""
+    """The row at no move inside its guard ring; ports: the row's named, b or w from the ring."""
     cell = Cell(layout, name)
     placed = cell.place(row, 0.0, 0.0)
     x0, y0, x1, y1 = (round(v, 3) for v in row.bbox())

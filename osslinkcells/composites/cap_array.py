@@ -1,59 +1,3 @@
-"""A common-centroid array of unit MIM capacitors (architecture, section 4:
-composites; design review, R4): C1 and C2 of the ramp, or any two capacitors,
-each made of units of osslinkcells.primitives.mim on one grid inside a ring of
-dummies. The unit counts may differ: the positions left over are dummies too,
-so a C2 at half its units still builds.
-
-Placement (`place`, a pure function). Cells are counted from the centre of the
-inner grid (inside the ring). A set of cells has its centroid at the centre
-when its offsets sum to zero. A pair of cells mirrored through the centre sums
-to zero, so an even count is made of such pairs. An odd count cannot be: on an
-inner grid with an even side every offset along that side is an odd number of
-half-pitches, and an odd number of them never sums to zero, so odd counts need
-both inner sides odd, which is a grid with a centre cell. The odd part is then
-either the centre cell itself (one capacitor at most) or a triple of cells
-a, b, -(a + b) off the centre; the mirror of a triple is a triple as well, so
-two odd capacitors share a triple and its mirror, and a lone triple's mirror
-is left to dummies. A capacitor of one unit must take the centre, so two of
-them cannot share a centroid and are refused. The rest goes in mirrored pairs,
-from the centre outwards, each pair to the capacitor furthest behind its share,
-so every capacitor spreads over the whole array; pairs left over are dummies.
-The grid is the first that fits in order of the array's area (ring included),
-then squareness, inner rows never more than inner columns: deterministic.
-
-Drawing (`draw`), every unit the same mim cell on one pitch, so the capm
-centres sit exactly on the grid and the centroids coincide where the grid's do:
-
-    met3    the shared bottom plate: one strip along each row of units, the
-            strips joined by a margin strip at each side and one below the
-            bottom row (port bot, clear of every capm); no met3 under the
-            channels between rows, so the tracks there lie over no plate
-    met4    each capacitor's own top-plate net, met4 only (no via4 or met5):
-            each channel between rows holds one track, the first capacitor's
-            in even channels and the second's in odd ones, and the rows take
-            turns: in odd rows the first capacitor's units reach down to their
-            track and the second's up, in even rows the other way. No stub
-            crosses a track and no track of one capacitor runs beside one of
-            the other. The first capacitor's tracks end on a bus left of the
-            array (its port), the second's on a bus to the right. Every
-            channel has its track whatever the placement, so equal counts get
-            equal wiring. Two capacitors at most: a third would need its own
-            layer (via4 and met5).
-    dummies each dummy's met4 plate runs left into the gap beside it onto a
-            via3 column landing on its row's strip, off the capm by capm.5:
-            top and bottom plates both on bot, a shorted device that LVS drops.
-
-Columns are capm.2a apart; the via3 landing fits that gap with capm.5 on both
-sides. Rows are capm.2b plus twice capm.3 apart: the bottom plates of two rows
-face each other across the channel without met3 between them (KLayout's
-capm.2b), which also keeps a row's strip Magic's capm.11 (1.34 um) from the
-next row's capm; a track in the middle stays clear of the plates beside it.
-
-HALO: the outer edge of the bottom plate wants capm.2b (1.2 um) to any other
-met3 (KLayout's capm.2b_a); with the plate's margin round the capm this is
-also Magic's capm.11 from a neighbour's met3 to a capm here. As for the unit
-MIM, HALO is capm.2b on each side.
-"""
 from __future__ import annotations
 
 import argparse
@@ -76,7 +20,7 @@ TEMPLATE = "comp_cap_array"
 DUMMY = None                    # a grid cell held by no capacitor
 TRACK = rules.M4_1              # width of a met4 track, stub and bus
 GAP_X = rules.CAPM_2A           # capm to capm across a column gap
-# The dummy's via3 landing in the gap left of its capm: capm.5 from both capms.
+# Dummy's via3 landing fits a column gap
 assert 2 * rules.CAPM_5 + rules.VIA3_1 <= GAP_X
 MARGIN = round(GAP_X / 2 + rules.VIA3_1 / 2 + rules.VIA3_5, 6)   # sheet beyond the outer capm edges
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
@@ -84,8 +28,7 @@ NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 @dataclasses.dataclass(frozen=True)
 class ArraySize:
-    """Unit MIMs of unit_w x unit_l um (capm, W along x) and the capacitors'
-    unit counts, as ((name, count), ...) in port order: C1 first."""
+    """Unit MIMs of unit_w x unit_l um (W along x) and the unit counts ((name, count), ...), C1 first."""
     unit_w: float
     unit_l: float
     counts: tuple
@@ -143,8 +86,7 @@ def _neg(p: tuple[int, int]) -> tuple[int, int]:
 
 
 def _fill(rows: int, cols: int, counts: list[tuple[str, int]]):
-    """The inner grid (row 0 at the bottom) with every capacitor's centroid at
-    its centre, or None if the counts do not fit. Offsets are in half-pitches."""
+    """The inner grid, row 0 at the bottom, every centroid at its centre; None if the counts do not fit."""
     free = {(2 * i - (rows - 1), 2 * j - (cols - 1)) for i in range(rows) for j in range(cols)}
     has_centre = rows % 2 == 1 and cols % 2 == 1
     take: dict[str, list] = {name: [] for name, _ in counts}
@@ -198,19 +140,16 @@ def _fill(rows: int, cols: int, counts: list[tuple[str, int]]):
 
 
 def place(counts) -> tuple[tuple, ...]:
-    """The grid of the array, ring of dummies included: grid[row][col] is a
-    capacitor's name or DUMMY (None), row 0 at the bottom, col 0 at the left.
-    Every capacitor's centroid is the grid's centre."""
+    """The grid, ring of dummies included: grid[row][col] a name or DUMMY, row 0 at the bottom, col 0 left."""
     items = _counts(counts)
     total = sum(n for _, n in items)
     odd = any(n % 2 for _, n in items)
-    # The sizes tried are bounded by count, not by time: inner sides up to
-    # 2 n + 4 cells for n units, enough for a lone row of pairs and triples.
+    # Bounded by count: inner sides up to 2 n + 4 cells for n units.
     limit = 2 * total + 5
-    sizes = sorted(((r + 2) * (c + 2), c - r, r, c)
-                   for r in range(1, limit) for c in range(r, limit)
-                   if r * c >= total and (not odd or (r % 2 and c % 2)))
-    for _, _, rows, cols in sizes:
+    shapes = sorted(((r + 2) * (c + 2), c - r, r, c)
+                    for r in range(1, limit) for c in range(r, limit)
+                    if r * c >= total and (not odd or (r % 2 and c % 2)))
+    for _, _, rows, cols in shapes:
         inner = _fill(rows, cols, items)
         if inner is not None:
             ring = [DUMMY] * (cols + 2)
@@ -234,15 +173,13 @@ def centroid(cells, name: str) -> tuple[float, float]:
 # ------------------------------------------------------------------ drawing
 
 def _gap_y(plate_h: float, l: float) -> float:
-    """capm to capm across a row channel: the two rows' bottom plates capm.2b
-    apart (no met3 between), and room for a track with m4.5ab to the top plates."""
+    """capm to capm across a row channel."""
     return snap_up(max(rules.CAPM_2A, rules.CAPM_2B + 2 * rules.CAPM_3,
                        2 * rules.M4_5B + TRACK - (l - plate_h)))
 
 
 def draw(layout, name: str, size: ArraySize) -> Cell:
-    """The array in a new cell: ports c1 (left bus), c2 (right bus) on met4,
-    bot on met3; a unit cell NAME_unit under it. cell.grid is the placement drawn."""
+    """The array in a new cell: ports c1 and c2 (met4 buses), bot (met3); cell.grid is the placement drawn."""
     size.check()
     names = size.names
     if len(names) > 2:
@@ -264,7 +201,7 @@ def draw(layout, name: str, size: ArraySize) -> Cell:
         for c in range(cols):
             cell.place(unit_cell, at(0.0, c, px), at(0.0, r, py))
 
-    # Bottom plate: row strips, side strips, and the port strip below.
+    # Bottom plate strips
     x0, y0 = round(e - MARGIN, 6), round(e - MARGIN, 6)
     x1, y1 = at(e + w + MARGIN, cols - 1, px), at(l + 2 * e, rows - 1, py)
     for r in range(rows):
@@ -273,7 +210,7 @@ def draw(layout, name: str, size: ArraySize) -> Cell:
     cell.box("met3", at(w + 2 * e, cols - 1, px), y0, x1, y1)
     bot = cell.box("met3", x0, y0, x1, 0.0)
 
-    # Dummies: plate widened left over a via3 column on the row's strip.
+    # Dummies tied to bot
     vias_y = [round(e + v, 6) for v in mim.vias(l)]
     for r in range(rows):
         for c in range(cols):
@@ -284,13 +221,12 @@ def draw(layout, name: str, size: ArraySize) -> Cell:
                 cell.box("via3", vx, at(vy, r, py), round(vx + rules.VIA3_1, 6), at(vy + rules.VIA3_1, r, py))
             cell.box("met4", round(vx - rules.M4_3, 6), at(plate.y0, r, py), at(plate.x1, c, px), at(plate.y1, r, py))
 
-    # Buses, mirrored about the array's middle, clear of the dummies' plates by
-    # m4.5ab (a large unit's plate is over 3 um wide).
+    # Buses, m4.5ab from the dummies' plates
     ext_left = round(e - GAP_X / 2 - rules.VIA3_1 / 2 - rules.M4_3, 6)
     left = (round(ext_left - rules.M4_5B - TRACK, 6), round(ext_left - rules.M4_5B, 6))
     capm_x1 = at(e + w, cols - 1, px)
     right = (round(capm_x1 + e - left[1], 6), round(capm_x1 + e - left[0], 6))
-    # Channel k (between rows k and k + 1) holds capacitor k % 2's track.
+    # Tracks: channel k to capacitor k % 2
     tracks: dict[int, list] = {k: [] for k in range(len(names))}
     for k in range(rows - 1):
         owner = k % 2
@@ -300,8 +236,7 @@ def draw(layout, name: str, size: ArraySize) -> Cell:
         ty0 = round(math.floor(((below + above) / 2 - TRACK / 2) / g + 1e-9) * g, 6)
         span = (left[0], at(plate.x1, cols - 2, px)) if owner == 0 else (at(plate.x0, 1, px), right[1])
         tracks[owner].append(cell.box("met4", span[0], ty0, span[1], round(ty0 + TRACK, 6)))
-    # Stubs: a unit in row r reaches down to channel r - 1 if that channel is its
-    # capacitor's, else up to channel r.
+    # Stubs to the unit's own track
     stub_x = plate.x0 + math.floor((plate.width - TRACK) / 2 / g + 1e-9) * g
     for r in range(1, rows - 1):
         for c in range(1, cols - 1):
@@ -332,9 +267,7 @@ def standalone(layout, name: str, size: ArraySize) -> Cell:
 
 
 def subckt(name: str, size: ArraySize) -> str:
-    """.subckt NAME <ports>: each capacitor as its units in parallel, one kit
-    device line per unit, top plate first. Dummies are not listed: their plates
-    are both on bot, and LVS drops a shorted device."""
+    """.subckt NAME <ports>: a kit device line a unit, top plate first; no dummies (LVS drops a shorted device)."""
     size.check()
     caps = [{"name": cap, "port": cap.lower(), "count": n} for cap, n in size.counts]
     return render.render(TEMPLATE, {TEMPLATE: {
@@ -346,8 +279,7 @@ def subckt(name: str, size: ArraySize) -> str:
 # ------------------------------------------------------------------ build
 
 def top_cell(layout, name: str, size: ArraySize) -> Cell:
-    """A top cell as the sign-off reads it: the array, its ports labelled, its
-    boundary HALO outside its shapes."""
+    """The array as a top cell: ports labelled, boundary HALO outside its shapes."""
     cell = standalone(layout, name, size)
     cell.label_ports()
     x0, y0, x1, y1 = cell.bbox()
@@ -356,11 +288,10 @@ def top_cell(layout, name: str, size: ArraySize) -> Cell:
     return cell
 
 
-def sizes(path=None) -> dict[str, ArraySize]:
-    """The project's arrays from the sizing file's [block]: C1 and C2 at c_units
-    each, and C2 at half its units (rounded down, at least one) beside a whole C1."""
-    from .. import sizes as sizing
-    block = sizing.block(path) if path else sizing.block()
+def arrays(path=None) -> dict[str, ArraySize]:
+    """The project's arrays from the sizing file: C1 and C2 equal, and C2 at half its units."""
+    from .. import sizes
+    block = sizes.block(path) if path else sizes.block()
     n = block["c_units"]
     w, l = block["c_unit_w"], block["c_unit_l"]
     return {"cap_array": ArraySize(w, l, (("C1", n), ("C2", n))),
@@ -370,7 +301,7 @@ def sizes(path=None) -> dict[str, ArraySize]:
 def build(gds_dir: Path, netlist_dir: Path, sizing_path=None) -> list[Path]:
     written = []
     netlist_dir.mkdir(parents=True, exist_ok=True)
-    for name, size in sizes(sizing_path).items():
+    for name, size in arrays(sizing_path).items():
         written.append(write_gds(top_cell(new_layout(), name, size), gds_dir / f"{name}.gds"))
         path = netlist_dir / f"{name}.spice"
         path.write_text(subckt(name, size))
@@ -379,11 +310,11 @@ def build(gds_dir: Path, netlist_dir: Path, sizing_path=None) -> list[Path]:
 
 
 def main(argv: list[str]) -> int:
-    from .. import sizes as sizing
+    from .. import sizes
     parser = argparse.ArgumentParser(prog="python3 -m osslinkcells.composites.cap_array",
                                      description="Build the C1/C2 arrays' GDS and schematics.")
-    parser.add_argument("--gds", type=Path, default=sizing.ROOT / "build" / "gds")
-    parser.add_argument("--netlist", type=Path, default=sizing.ROOT / "build" / "netlist")
+    parser.add_argument("--gds", type=Path, default=sizes.ROOT / "build" / "gds")
+    parser.add_argument("--netlist", type=Path, default=sizes.ROOT / "build" / "netlist")
     parser.add_argument("--sizing", type=Path, default=None)
     args = parser.parse_args(argv)
     for path in build(args.gds, args.netlist, args.sizing):

@@ -1,27 +1,3 @@
-"""Current mirror of lvt devices at an integer ratio (architecture, section 4):
-ref_units diode-connected units (drain = gate = in) and out_units output units
-(drain out), gates on in, sources on s, on one row in a guard ring.
-
-    nmirror: nfet_01v8_lvt in a p ring in the substrate     ports in out s b
-    pmirror: pfet_01v8_lvt in an nwell inside an n ring     ports in out s w
-
-A unit is two fingers of W/L sharing a drain (osslinkcells.composites), so
-out/in = out_units/ref_units whatever the fingers' sides do. The ref units
-are spread evenly among the out units, R for a ref unit and O for an out unit
-(composites.spread): ref 2, out 4 gives ORO ORO, drawn dOORROOOORROOd with a
-dummy d at each end; ref 1, out 3 gives OROO (one ref unit among an even
-number of places cannot sit on the middle: its centroid is half a unit off).
-
-Bars below the row, nearest first: in, out, s; the gate bar (in) above. Each
-ref unit's drain is joined to the gate bar by met1 straight over its drain
-region. The source s and the ring (b or w) are separate ports: a bench or the
-cell that uses the mirror ties them (the source is not always the rail: a
-cascode's is not). Dummies' gates are on s, so they are off at any bias.
-
-HALO (um, per kind): the outermost shape is the ring's, as in the MOS cells
-(osslinkcells.primitives.mos_cells): psdm for nmirror (half of psd.1), the
-nwell for pmirror (half of nwell.2a).
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -44,8 +20,7 @@ __all__ = ["HALO", "HALOS", "MODELS", "MirrorSize", "PORTS_BY_KIND", "kind_of", 
 
 @dataclasses.dataclass(frozen=True)
 class MirrorSize:
-    """A mirror: the model, each finger's W and L in um, and the unit counts of
-    the reference (in) and the output (out); out/in = out_units/ref_units."""
+    """A mirror: the model, each finger's W and L in um, and the unit counts of in and out."""
     model: str
     w: float
     l: float
@@ -59,7 +34,7 @@ class MirrorSize:
 
     @property
     def unit(self) -> MosSize:
-        """One unit as a device: W/L, two fingers (m = 2)."""
+        """One unit as a device: W/L, two fingers."""
         return MosSize(self.model, self.w, self.l, 2)
 
 
@@ -97,7 +72,7 @@ def standalone(layout, name: str, size: MirrorSize) -> Cell:
 
 
 def subckt(name: str, size: MirrorSize) -> str:
-    """.subckt NAME in out s b|w: a line a unit (m = 2) and a line a dummy, from comp_mirror.spice.j2."""
+    """.subckt NAME in out s b|w: a kit device line a unit and one a dummy."""
     size.check()
     kind = kind_of(size)
     return render.render("comp_mirror", {"comp_mirror": {

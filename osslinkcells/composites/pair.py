@@ -1,25 +1,3 @@
-"""Matched pair of lvt devices (architecture, section 4): two sides A (d1, g1)
-and B (d2, g2) of `units` units each, common source s, on one row in a guard
-ring.
-
-    npair: nfet_01v8_lvt in a p ring in the substrate     ports d1 d2 g1 g2 s b
-    ppair: pfet_01v8_lvt in an nwell inside an n ring     ports d1 d2 g1 g2 s w
-
-A unit is two fingers of W/L sharing a drain (osslinkcells.composites). The
-units run ABBA ABBA ...: for an even count the two sides share one centroid
-(common centroid along the row). For an odd count the row ends in AB, as
-(ABBA)^k AB: no order of one row can give an odd count the same centroid
-(the places' sum, n (2n - 1), is odd), and this one leaves the centroids
-1/units of a unit apart, the least there is. With a dummy d at each end,
-units 2 is drawn dAABBBBAAd.
-
-Bars below the row, nearest first: d1, d2, s; above it g1 (over the poly
-contacts) and then g2. The source s and the ring (b or w) are separate ports,
-tied by the user. Dummies' gates are on s, so they are off at any bias.
-
-HALO (um, per kind): the outermost shape is the ring's, as in the MOS cells
-(osslinkcells.primitives.mos_cells): psdm for npair, the nwell for ppair.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -53,7 +31,7 @@ class PairSize:
 
     @property
     def unit(self) -> MosSize:
-        """One unit as a device: W/L, two fingers (m = 2)."""
+        """One unit as a device: W/L, two fingers."""
         return MosSize(self.model, self.w, self.l, 2)
 
 
@@ -89,7 +67,7 @@ def standalone(layout, name: str, size: PairSize) -> Cell:
 
 
 def subckt(name: str, size: PairSize) -> str:
-    """.subckt NAME d1 d2 g1 g2 s b|w: a line a unit (m = 2) and a line a dummy, from comp_pair.spice.j2."""
+    """.subckt NAME d1 d2 g1 g2 s b|w: a kit device line a unit and one a dummy."""
     size.check()
     kind = kind_of(size)
     return render.render("comp_pair", {"comp_pair": {

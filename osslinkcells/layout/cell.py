@@ -1,10 +1,3 @@
-"""Cells drawn in um on the 5 nm grid, with ports recorded on metal.
-
-A primitive is a Cell of its own; a parent places it and reads its ports back,
-moved and mirrored with it. Only the top cell of a GDS writes port labels
-(signoff's drawn check wants every port labelled on metal in the top cell, and
-a label left in a subcell would name a net twice after flattening).
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -109,7 +102,9 @@ class Cell:
         return self.ports[name][0]
 
     def label_ports(self) -> None:
-        """Write each port as a pin shape and a text label on its metal (top cell only)."""
+        """Write each port as a pin shape and a text label on its metal.
+
+        Top cell only: a label left in a subcell names a net twice after flattening."""
         for name, boxes in self.ports.items():
             metal = boxes[0].layer.split(".")[0]
             box = boxes[0]

@@ -1,16 +1,9 @@
-"""Via stacks between li1 and met4, one cut per level, centred on a point.
-
-Each level's cut size and the enclosures of the metal below and above are the
-kit's rules (ct.1, m1.4/m1.5; via.1a, via.4a/via.5a, m2.4/m2.5; via2.1a,
-via2.4/via2.4a, m3.4; via3.1, via3.4/via3.5, m4.3). Every landing pad is drawn
-with the one-direction enclosure on all sides, so it holds in any direction.
-"""
 from __future__ import annotations
 
 from ..tech import rules
 from .cell import Box, Cell, LayoutError, snap_up
 
-# lower metal, cut, upper metal, cut size, enclosure by lower, enclosure by upper
+# lower, cut, upper, cut size, enclosures by lower and upper (one-direction values, on all sides)
 LEVELS = [
     ("li1", "mcon", "met1", rules.CT_1, 0.0, rules.M1_5),
     ("met1", "via", "met2", rules.VIA_1A, rules.VIA_5A, rules.M2_5),
@@ -31,10 +24,7 @@ def _pad(cell: Cell, metal: str, cx: float, cy: float, half: float) -> Box:
 
 
 def via_stack(cell: Cell, bottom: str, top: str, cx: float, cy: float) -> dict[str, Box]:
-    """Cuts and pads from metal bottom up to metal top at (cx, cy).
-
-    The pads of the end metals are drawn too; callers join their wires to them.
-    """
+    """Cuts and pads from metal bottom up to metal top at (cx, cy); returns the pads by metal."""
     if bottom not in ORDER or top not in ORDER or ORDER.index(bottom) >= ORDER.index(top):
         raise LayoutError(f"no via stack from {bottom} to {top}")
     pads: dict[str, Box] = {}

@@ -1,1 +1,0 @@
-"""Netlists rendered from Jinja2 templates, one per cell, with the sizes of design/sizing.toml."""

@@ -1,1 +1,0 @@
-"""Device primitives of sky130A drawn on klayout.db."""

@@ -1,15 +1,3 @@
-"""The primitives' sign-off cells (architecture, section 3: signoff/primitives.toml;
-design review, R10): each device primitive at two or three sizes, alone with
-its own taps or ring, and one abutment sweep cell per primitive, holding that
-primitive beside every primitive on each side and in each flip as separately
-labelled islands. The layout and the schematic of every cell come from the
-same lists here, so they cannot drift apart.
-
-Abutment: every standalone cell keeps its shapes HALO um inside its boundary,
-and the sweep places two cells with their bounding boxes HALO_a + HALO_b
-apart, boundaries touching; a DRC error in a sweep island is a HALO too small.
-Every p tap sits on the one p substrate, so every `b` port is the net vss.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -35,10 +23,7 @@ PAIR_CURRENT = "100n"     # A into each side of a pair
 
 @dataclasses.dataclass(frozen=True)
 class Prim:
-    """One device or composite primitive as the library signs it off. Its sizes
-    are constructor arguments of its size class, or, where `source` names a
-    function of its module, that function's {cell name: size} (the C1/C2 array
-    takes its sizes from design/sizing.toml)."""
+    """One primitive as the library signs it off, its sizes given or from its module's `source` function."""
     kind: str
     module: str                     # osslinkcells.<package>.<module>
     standalone: str                 # name of its standalone function in the module
@@ -91,9 +76,7 @@ class Prim:
         return getattr(self._mod(), self.subckt)(name, self.size(index))
 
 
-# Every device and composite primitive and the sizes it is signed off at; the
-# first size is the one the abutment sweeps use. nfet_03v3_nvt's L has bins
-# only up to 0.905 um.
+# Signed-off sizes; the sweeps take the first
 PRIMS: list[Prim] = [
     Prim("nfet", "primitives.mos_cells", "nfet", "subckt",
          (("nfet_01v8_lvt", 0.42, 0.35, 1), ("nfet_01v8_lvt", 1.0, 0.5, 2), ("nfet_01v8_lvt", 2.0, 1.0, 4)), "MosSize"),
@@ -105,7 +88,7 @@ PRIMS: list[Prim] = [
     Prim("pmirror", "composites.mirror", "standalone", "subckt", (("pfet_01v8_lvt", 0.42, 4.0, 1, 3),), "MirrorSize"),
     Prim("npair", "composites.pair", "standalone", "subckt", (("nfet_01v8_lvt", 1.0, 1.0, 2),), "PairSize"),
     Prim("ppair", "composites.pair", "standalone", "subckt", (("pfet_01v8_lvt", 1.0, 1.0, 2),), "PairSize"),
-    Prim("cap_array", "composites.cap_array", "standalone", "subckt", (), "ArraySize", source="sizes"),
+    Prim("cap_array", "composites.cap_array", "standalone", "subckt", (), "ArraySize", source="arrays"),
     Prim("res_high", "primitives.res", "standalone", "subckt",
          (("res_high_po", 0.35, 10.0, 4), ("res_high_po", 0.35, 20.0, 20)), "ResSize"),
     Prim("res_xhigh", "primitives.res", "standalone", "subckt", (("res_xhigh_po", 0.35, 10.0, 4),), "ResSize"),
@@ -137,8 +120,7 @@ def net(port: str, prefix: str) -> str:
 
 
 def standalone_top(layout, prim: Prim, index: int) -> tuple[Cell, str]:
-    """A top cell holding one standalone primitive, its ports labelled, its
-    boundary HALO outside its shapes; and its schematic."""
+    """A top cell of one standalone primitive, ports labelled, boundary HALO out; and its schematic."""
     name = prim.cell_name(index)
     inner = prim.draw(layout, f"{name}_core", index)
     top = Cell(layout, name)
@@ -164,8 +146,7 @@ def _flipped_bbox(cell: Cell, mirror_y: bool, mirror_x: bool) -> tuple[float, fl
 
 
 def neighbour_offset(a_bbox, b_bbox, side: str, gap: float) -> tuple[float, float]:
-    """The move that puts a neighbour whose bbox (at no move) is b_bbox on `side`
-    of a cell with a_bbox, gap um apart, their lower (or left) edges aligned."""
+    """The move that puts a neighbour of bbox b_bbox on `side` of a_bbox, gap um apart, lower or left edges aligned."""
     ax0, ay0, ax1, ay1 = a_bbox
     bx0, by0, bx1, by1 = b_bbox
     if side == "right":
@@ -180,8 +161,7 @@ def neighbour_offset(a_bbox, b_bbox, side: str, gap: float) -> tuple[float, floa
 
 
 def sweep_top(layout, prim: Prim, prims: list[Prim]) -> tuple[Cell, str]:
-    """The abutment sweep of `prim`: islands of it (first size, no flip) with each
-    primitive of `prims` (first size) on each side in each flip."""
+    """The abutment sweep of `prim` against each of `prims` on each side in each flip; and its schematic."""
     top = Cell(layout, f"sweep_{prim.kind}")
     children: dict[str, Cell] = {}
     spice: dict[str, str] = {}
@@ -207,7 +187,7 @@ def sweep_top(layout, prim: Prim, prims: list[Prim]) -> tuple[Cell, str]:
         b_box = _flipped_bbox(b, my, mx)
         gap = round(prim.halo + other.halo, 3)
         bdx, bdy = neighbour_offset(a_box, b_box, side, gap)
-        # The island's extent with the first cell at no move; then shift it to its slot.
+        # Island extent, then its slot
         xs = [a_box[0], a_box[2], b_box[0] + bdx, b_box[2] + bdx]
         ys = [a_box[1], a_box[3], b_box[1] + bdy, b_box[3] + bdy]
         ix0, iy0, ix1, iy1 = min(xs), min(ys), max(xs), max(ys)

@@ -1,22 +1,3 @@
-"""sky130_fd_pr__cap_mim_m3_1: one MIM capacitor of capm over a met3 bottom plate.
-
-Drawn, with W along x and L along y:
-
-    met3 bottom plate: the capm grown by capm.3 on every side (port bot)
-    capm: W x L, the top plate and the device (Magic extracts W and L from it)
-    via3 array over the capm, held capm.4 inside its edge at via3.1/via3.2 pitch
-    met4 top plate: the via3 array grown by m4.3 (port top), inside the capm
-
-The met4 stays inside the capm, as the kit's own MIM generator draws it, so no
-met4 reaches past the capm over the bottom plate. Magic's extraction still
-counts the met4 over the met3 (it does not take the capm for a shield): about
-4% of the device's C, top to bottom, besides the device line. A MIM needs no
-tap: it has no diffusion.
-
-Two standalone cells side by side keep their bottom plates capm.2b (1.2 um)
-apart, and a met3 of any other cell 1.2 um from this plate is capm.11's
-1.34 um from the capm in Magic's full rules: HALO is capm.2b on each side.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -57,8 +38,7 @@ class MimSize:
 
 
 def vias(side: float) -> list[float]:
-    """Lower edges of the via3 cuts along a capm side starting at 0: capm.4 from each end, via3.2 apart,
-    the spare split evenly and put on the grid."""
+    """Lower edges of the via3 cuts along a capm side from 0: capm.4 from each end, via3.2 apart, centred on the grid."""
     room = side - 2 * rules.CAPM_4
     count = int(math.floor((room - rules.VIA3_1) / PITCH + 1e-9)) + 1
     spare = room - ((count - 1) * PITCH + rules.VIA3_1)
@@ -100,6 +80,6 @@ def subckt(name: str, size: MimSize) -> str:
 
 
 def model_cap(size: MimSize, corner: str = "nom") -> float:
-    """The kit model's C in F for this W and L: ca (W + dw) (L + dw), mismatch off (design review, R6)."""
+    """The kit model's C in F for this W and L: ca (W + dw) (L + dw), mismatch off."""
     size.check()
     return passives.mim(corner).cap(size.w, size.l)

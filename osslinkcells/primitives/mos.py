@@ -15,8 +15,7 @@ MID = 2 * rules.LICON_11 + rules.LICON_1                   # region between two 
 BAR = 0.34                                                  # met1 strap height: mcon + 2 x 0.085, holds a via (via.5a)
 BAR_GAP = rules.M1_2                                        # m1.2 between the near and the outer bar
 POLY_BAR = rules.LICON_1 + 2 * rules.LICON_8               # poly bar: contact with licon.8 above and below
-# Poly bar bottom above the diffusion: the poly contact keeps licon.9 + psdm.5a
-# (0.235) from p diffusion and licon.14 (0.19) from n; one value serves both kinds.
+# Poly bar above the diffusion: licon.9 + psdm.5a (p) or licon.14 (n), one value for both
 POLY_BAR_Y = max(rules.LICON_14, rules.LICON_9) - rules.LICON_8
 
 
@@ -37,8 +36,8 @@ class MosSize:
             raise LayoutError(f"{self.model}: L = {self.l} um is under {rules.LVT_L_MIN} um, "
                               "the shortest length the lvt models cover")
         if self.w < rules.LVT_W_MIN - 1e-9:
-            raise LayoutError(f"{self.model}: W = {self.w} um per finger is under {rules.LVT_W_MIN} um, "
-                              "the narrowest finger the lvt models cover (R11)")
+            raise LayoutError(f"{self.model}: W = {self.w} um per finger is under {rules.LVT_W_MIN} um: "
+                              f"the kit's lvt models have no bin under {rules.LVT_W_MIN} um")
         for name, value in (("W", self.w), ("L", self.l)):
             to_dbu(value)  # raises off the grid
 
@@ -54,11 +53,9 @@ def _contacts(w: float) -> list[float]:
 
 
 def draw(layout, name: str, size: MosSize, near: str = "d") -> Cell:
-    """Draw one device into a new cell of layout; ports g, s, d on met1 and b (body) left to the cell.
+    """One device in a new cell; ports g, s, d on met1, strap `near` just below the diffusion.
 
-    near: which strap ('s' or 'd') lies just below the diffusion; the other is the outer bar.
-    No well or tap: the cell that places a pfet draws them, so that several pfets share a well.
-    """
+    No well or tap: the caller draws them, so that pfets can share a well."""
     size.check()
     if near not in ("s", "d"):
         raise LayoutError(f"near must be 's' or 'd', not {near!r}")
@@ -67,12 +64,9 @@ def draw(layout, name: str, size: MosSize, near: str = "d") -> Cell:
 
 
 def strip(layout, name: str, size: MosSize, regions, near: str, joined: bool = True) -> Cell:
-    """One diffusion strip with a gate between each two regions.
+    """One diffusion strip, a gate between each two regions; a met1 port per region net and gate.
 
-    regions: each source or drain region's net, left to right (None: no contacts);
-    each net a met1 strap port, the net named near on the near bar. joined: one gate
-    port g (the fingers of one device); else g0, g1, ..., each gate a net of its own.
-    """
+    regions: nets left to right, None for no contacts; joined: one gate port g, else g0, g1, ..."""
     size.check()
     implant, _ = KINDS[size.model]
     cell = Cell(layout, name)
@@ -82,7 +76,7 @@ def strip(layout, name: str, size: MosSize, regions, near: str, joined: bool = T
     width = round(2 * END + count * l + (count - 1) * MID, 6)
     cell.box("diff", 0, 0, width, w)
     half = rules.LICON_1 / 2
-    # Region centres: the end regions hold their contact LICON_5C from the edge.
+    # Region centres
     centres = [round(rules.LICON_5C + half, 6)]
     centres += [round(g + l + MID / 2, 6) for g in gates[:-1]]
     centres += [round(width - rules.LICON_5C - half, 6)]
@@ -105,7 +99,7 @@ def strip(layout, name: str, size: MosSize, regions, near: str, joined: bool = T
         bar = near_y if net == near else outer_y
         x0, x1 = round(xs[0] - half - rules.M1_5, 6), round(xs[-1] + half + rules.M1_5, 6)
         cell.port(net, cell.box("met1", x0, bar[0], x1, bar[1]))
-    # Gates, poly bars with one contact over each gate, npc, li1 and met1 gate bars.
+    # Gates and gate bars
     bar0 = round(w + POLY_BAR_Y, 6)
     bar1 = round(bar0 + POLY_BAR, 6)
     for g in gates:
@@ -133,7 +127,7 @@ def strip(layout, name: str, size: MosSize, regions, near: str, joined: bool = T
     for port, x0, x1 in bars:
         cell.box("li1", x0, c0, x1, c1)
         cell.port(port, cell.box("met1", x0, round(c0 - rules.M1_5, 6), x1, round(c1 + rules.M1_5, 6)))
-    # Implant and threshold adjust around the diffusion (nsd/psd.5a, lvtn.4b).
+    # Implant and lvtn
     e, v = rules.NSD_PSD_5A, rules.LVTN_4B
     cell.box(implant, -e, -e, round(width + e, 6), round(w + e, 6))
     cell.box("lvtn", -v, -v, round(width + v, 6), round(w + v, 6))

@@ -1,22 +1,3 @@
-"""nfet_01v8_lvt and pfet_01v8_lvt standalone: the device alone inside its own
-guard ring (architecture, sections 4 and 5; design review, R12).
-
-    nfet: nfet_01v8_lvt inside a p ring in the substrate        ports d g s b
-    pfet: pfet_01v8_lvt in an nwell inside an n ring           ports d g s w
-
-The device (osslinkcells.primitives.mos) sits at no move; the ring's hole is
-the device's extent grown by CLEAR on every side. The ports d, g and s are the
-device's met1 straps inside the ring, b or w the ring's met1 band. Each cell
-keeps its ring's declaration in `cell.rings` (RingDecl, which reads as a dict
-too) for the build to write beside the GDS with ring.write_rings.
-
-HALO (um, per kind): the outermost shape of an nfet cell is the ring's psdm,
-nsd/psd.5a past its tap, so half of psd.1 (0.38) keeps two such cells' implants
-apart and tap-to-tap (difftap.3, 0.27) then holds with room; the outermost
-shape of a pfet cell is its nwell, so half of nwell.2a (1.27) keeps two wells
-apart, which also covers difftap.9 (ndiff to nwell, 0.34) and difftap.10/11
-(p tap to nwell, 0.13) against any neighbour.
-"""
 from __future__ import annotations
 
 from ..layout import Cell, LayoutError
@@ -31,11 +12,7 @@ RING = {"nfet": "p", "pfet": "n"}
 PORTS_BY_KIND = {"nfet": ["d", "g", "s", "b"], "pfet": ["d", "g", "s", "w"]}
 HALOS = {"nfet": round(rules.NSD_PSD_1 / 2, 3), "pfet": round(rules.NWELL_2A / 2, 3)}
 HALO = max(HALOS.values())      # one value that serves either kind
-# Device extent (its lvtn, implant, npc and met1 straps) to the tap's inner
-# edge: the ring's implant reaches nsd/psd.5a (0.125) into the hole, which
-# leaves 0.255 um between it and the device's outermost shape: past m1.2
-# (0.14) between the straps and the ring's met1, li.3 (0.17), poly.5 (0.055)
-# and licon.4 (0.09, the ring's contacts to the device's npc).
+# Device extent to the tap's inner edge
 CLEAR = rules.NSD_PSD_1
 
 __all__ = ["CLEAR", "HALO", "HALOS", "MODELS", "MosSize", "PORTS_BY_KIND", "kind_of", "nfet", "pfet",

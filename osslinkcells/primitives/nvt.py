@@ -1,26 +1,3 @@
-"""nfet_03v3_nvt: the native 3.3 V nfet, fingers on one diffusion strip.
-
-Magic's sky130A tech file reads a gate as nnfet (extracted as
-sky130_fd_pr__nfet_03v3_nvt) where diff and poly overlap under NSDM, LVTN, HVI
-(thick oxide) and LVID (areaid.lvNative, the native marker), with no PSDM.
-Without LVID the same gate is an mvnnfet (nfet_05v0_nvt); without HVI it is a
-thin-oxide nfetlvt. So the diffusion, gates, contacts, straps, NSDM and LVTN
-(lvtn.4b) are the lvt nfet's as osslinkcells.primitives.mos draws them, and
-this module adds over them:
-
-    HVI     around diffusion and poly (hvdifftap.22; hvpoly.14: no gate poly
-            may straddle it)
-    HVNTM   the MV n+ tip implant around the n diffusion (hvntm.3), as Magic
-            writes it for an nnfet
-    LVID    over every gate, as far as LVTN
-
-The L and W limits are the kit model's bins (design review, R11 for the same
-failure on the lvt devices): outside them every ngspice run stops with
-"could not find a valid modelname".
-
-The standalone cell puts a p tap strip (thin oxide, port b) under the straps,
-outside HVI by hvdifftap.23 and clear of HVNTM by hvntm.6a.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -34,10 +11,9 @@ from . import mos, tap
 
 MODEL = "nfet_03v3_nvt"
 PORTS = ["d", "g", "s", "b"]
-# hvi.2a and hvi.5: 0.7 um from this cell's HVI to another HVI or to an nwell,
-# whatever the neighbour's own halo; HVI is the outermost layer on three sides.
+# hvi.2a and hvi.5 whatever the neighbour's halo
 HALO = max(rules.HVI_2A, rules.HVI_5)
-# The drawing of the lvt nfet that this device shares (see above).
+# Drawn as the lvt nfet, then marked
 THIN = "nfet_01v8_lvt"
 
 
@@ -87,11 +63,7 @@ def _grown(extent, by: float) -> tuple[float, float, float, float]:
 
 
 def draw(layout, name: str, size: NvtSize, near: str = "d") -> Cell:
-    """Draw one native device into a new cell of layout; ports g, s, d on met1.
-
-    The body is the p substrate, tied by the caller's tap (standalone has one).
-    near: which strap ('s' or 'd') lies just below the diffusion, as in mos.draw.
-    """
+    """One native device in a new cell; ports g, s, d on met1, body the substrate (the caller's tap)."""
     size.check()
     cell = mos.draw(layout, name, mos.MosSize(THIN, size.w, size.l, size.fingers), near)
     diff = _extent(cell, "diff")
@@ -110,7 +82,7 @@ def standalone(layout, name: str, size: NvtSize) -> Cell:
     dev = draw(layout, f"{name}_dev", size)
     placed = cell.place(dev, 0.0, 0.0)
     diff = _extent(dev, "diff")
-    # The strip's top: m1.2 below the lowest strap, hvdifftap.23 below HVI, hvntm.6a below HVNTM.
+    # Tap strip top: m1.2, hvdifftap.23, hvntm.6a
     top = min(_extent(dev, "met1")[1] - rules.M1_2,
               _extent(dev, "hvi")[1] - rules.HVDIFFTAP_23,
               _extent(dev, "hvntm")[1] - rules.HVNTM_6A)
@@ -124,6 +96,6 @@ def standalone(layout, name: str, size: NvtSize) -> Cell:
 
 
 def subckt(name: str, size: NvtSize) -> str:
-    """.subckt NAME d g s b with the kit's device line (fingers as m, like the lvt devices)."""
+    """.subckt NAME d g s b with the kit's device line."""
     size.check()
     return render.render("prim_nvt", {"prim_nvt": {"name": name, "ports": PORTS, "dev": size}})

@@ -1,40 +1,3 @@
-"""sky130_fd_pr__res_high_po and res_xhigh_po: a long poly resistor as N
-straight segments in series, each segment one kit device.
-
-Magic's sky130A tech file reads poly as a precision-resistor body (xhrpoly for
-res_high_po, uhrpoly for res_xhigh_po) where it lies under poly.res (the
-resistor id), npc, and rpm (res_high_po, with psdm) or urpm
-(res_xhigh_po). Poly under rpm/urpm but outside poly.res is a head (xpc):
-Magic takes the whole head as the contact to li1, and grows it 0.08 um back
-into poly.res, so it extracts l = body + 0.16 = the poly.res length. Every
-segment here is drawn as the kit's own generator draws one device:
-
-    poly      W wide, the body plus a head of RES_HEAD - 0.08 um at each end
-    poly.res  W x L: the body; L is the device's L
-    licon     0.19 x 2.0 slots (licon.1b, licon.1c) from the body's edge,
-              0.08 inside the poly, 0.52 apart across W (Magic's CONT slots)
-    li1       over each head from 0.08 inside the body (Magic's xpc extent)
-    mcon, met1 over each head
-    npc       the segments' poly grown by 0.095, one box
-    rpm/urpm  the segments' poly grown by rpm.3, at least rpm.1a wide, one box
-    psdm      over the rpm and the tap strip, one box
-
-The segments stand side by side in x, RES_SPACE apart (Magic's poly.2 among
-precision resistors), bodies along y; no segment bends (signoff's LVS lets
-a bend that no PCell drew differ by 2 W). Neighbouring heads are joined in
-li1 and met1, alternately at the top and the bottom, so the segments run in
-series from r0 (segment 0's bottom head) to r1.
-
-The standalone cell adds a p tap strip (port b) under the bottom heads, poly.9
-below them; it ties the substrate that is the devices' third terminal. Its
-psdm merges with the resistor's, so the cell's bbox is the rpm (urpm) box over
-the strip's implant, and rpm and psdm are the outermost shapes. HALO is half
-of rpm.2 (0.42): two such cells keep rpm.2 between their rpm, and with any
-other cell's halo (0.19 at least) its shapes start 0.61 um or more from this
-rpm, past psdm.1 (0.38) between implants, Magic's rpm-to-n-diffusion (0.325
-from the rpm: rpm.3 + rpm.6 + nsd.5a), rpm-to-poly (0.2; rpm.3 + rpm.7) and
-poly.9 (0.48 from a body, 0.28 from the rpm).
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -52,7 +15,7 @@ from . import tap
 
 MODELS = ("res_high_po", "res_xhigh_po")
 PORTS = ["r0", "r1", "b"]
-HALO = round(rules.RPM_2 / 2, 3)        # rpm.2 / urpm.2 between two such cells (see above)
+HALO = round(rules.RPM_2 / 2, 3)        # rpm.2 / urpm.2 between two such cells
 TEMPLATE = "prim_res"
 HEAD_POLY = round(rules.RES_HEAD - rules.XPC_INTO_BODY, 6)   # poly past the body at each end
 MCON_PITCH = round(rules.CT_1 + rules.CT_2, 6)
@@ -60,8 +23,7 @@ MCON_PITCH = round(rules.CT_1 + rules.CT_2, 6)
 
 @dataclasses.dataclass(frozen=True)
 class ResSize:
-    """N straight segments of one kit poly resistor in series: the body's
-    width W and each segment's length L (the poly.res length) in um."""
+    """N straight segments of one kit poly resistor in series: body width W, segment length L (um)."""
     model: str
     w: float
     l_segment: float
@@ -69,8 +31,7 @@ class ResSize:
 
     @property
     def l_min(self) -> float:
-        """The least segment L: the kit generator's lmin, and Magic's body width
-        rule (0.35) on the body left after the heads grow 0.08 into each end."""
+        """The least segment L: the kit generator's lmin, or Magic's body width once the heads take their share."""
         return max(rules.RES_L_MIN, round(rules.RES_W_MIN + 2 * rules.XPC_INTO_BODY, 6))
 
     @property
@@ -101,8 +62,7 @@ class ResSize:
 
 
 def _fill(start: float, span: float, size: float, pitch: float, margin: float) -> list[float]:
-    """Lower edges of cuts of `size` at `pitch` along [start, start + span],
-    `margin` from each end, as many as fit, the spare split evenly on the grid."""
+    """Lower edges of as many cuts as fit along [start, start + span], `margin` from each end, centred."""
     room = span - 2 * margin
     if room < size - 1e-9:
         raise LayoutError(f"no {size} um cut fits in {span} um with {margin} um margins")
@@ -113,8 +73,7 @@ def _fill(start: float, span: float, size: float, pitch: float, margin: float) -
 
 
 def _urpm() -> tuple[int, int]:
-    """urpm's (layer, datatype): the kit's layer properties name it "urpm - L/D"
-    with no purpose, which osslinkcells.tech.layers does not map."""
+    """urpm's (layer, datatype), read here: the kit names it without a purpose, which tech.layers skips."""
     text = (kit_root() / LYP).read_text()
     found = re.search(r"<name>\s*urpm - (\d+)/(\d+)\s*</name>", text)
     if not found:
@@ -132,8 +91,7 @@ def _mark(cell: Cell, model: str, x0: float, y0: float, x1: float, y1: float) ->
 
 
 def _head(cell: Cell, x0: float, w: float, y0: float, y1: float, licon_y0: float) -> None:
-    """One head's licon slots (from licon_y0, LICON_1C long) and its mcons over the
-    li1 span y0..y1 (li1 and met1 are drawn by the caller, joined to a neighbour)."""
+    """One head's licon slots from licon_y0 and its mcons over y0..y1; the caller draws li1 and met1."""
     for x in _fill(x0, w, rules.LICON_1B, round(rules.LICON_1B + rules.LICON_RES_SPACE, 6), rules.XPC_INTO_BODY):
         cell.box("licon1", x, licon_y0, round(x + rules.LICON_1B, 6), round(licon_y0 + rules.LICON_1C, 6))
     for x in _fill(x0, w, rules.CT_1, MCON_PITCH, rules.M1_4):
@@ -149,8 +107,7 @@ def _poly_box(size: ResSize) -> tuple[float, float, float, float]:
 
 
 def mark_box(size: ResSize) -> tuple[float, float, float, float]:
-    """The rpm (urpm) box in the frame of draw(): the poly grown by rpm.3, widened
-    evenly to rpm.1a where the segments are narrower."""
+    """The rpm (urpm) box in the frame of draw(): the poly grown by rpm.3, at least rpm.1a wide."""
     size.check()
     px0, py0, px1, py1 = _poly_box(size)
     mx = max(rules.RPM_3, snap_up((rules.RPM_1A - (px1 - px0)) / 2))
@@ -158,8 +115,7 @@ def mark_box(size: ResSize) -> tuple[float, float, float, float]:
 
 
 def draw(layout, name: str, size: ResSize) -> Cell:
-    """The segments in series in a new cell: segment 0's body from (0, 0); ports r0
-    and r1 on met1; no tap (the caller's, or standalone's, ties the substrate)."""
+    """The segments in series in a new cell, segment 0's body from (0, 0); ports r0, r1 on met1, no tap."""
     size.check()
     cell = Cell(layout, name)
     w, l, n = float(size.w), float(size.l_segment), size.segments
@@ -173,13 +129,12 @@ def draw(layout, name: str, size: ResSize) -> Cell:
         cell.box("poly.res", x, 0.0, x1, l)
         _head(cell, x, w, *bot, licon_y0=round(-rules.LICON_1C, 6))
         _head(cell, x, w, *top, licon_y0=l)
-    # li1 and met1 over the heads: segment i joins i + 1 at the top for even i,
-    # at the bottom for odd i; r0 and r1 are the two heads left alone.
+    # Head joins, top and bottom in turn
     for i in range(n - 1):
         span = top if i % 2 == 0 else bot
         for metal in ("li1", "met1"):
             cell.box(metal, xs[i], span[0], round(xs[i + 1] + w, 6), span[1])
-    # r1: the last segment's head that no join took (the top one when n is odd).
+    # Ports on the heads left alone
     ends = {"r0": (xs[0], bot), "r1": (xs[-1], top if n % 2 == 1 else bot)}
     for port, (x, span) in ends.items():
         cell.box("li1", x, span[0], round(x + w, 6), span[1])
@@ -192,8 +147,7 @@ def draw(layout, name: str, size: ResSize) -> Cell:
 
 
 def standalone(layout, name: str, size: ResSize) -> Cell:
-    """The segments with a p tap strip poly.9 under their heads (port b); ports r0,
-    r1 on met1. One psdm covers the rpm (urpm) box and the strip's implant."""
+    """The segments with a p tap strip (port b) poly.9 under their heads; ports r0, r1 on met1."""
     size.check()
     cell = Cell(layout, name)
     placed = cell.place(draw(layout, f"{name}_res", size), 0.0, 0.0)
@@ -210,8 +164,7 @@ def standalone(layout, name: str, size: ResSize) -> Cell:
 
 
 def subckt(name: str, size: ResSize) -> str:
-    """.subckt NAME r0 r1 b: one kit device line per segment, in series from r0
-    through n1 .. n(N-1) to r1, each with its third terminal on b."""
+    """.subckt NAME r0 r1 b: a kit device line a segment, in series from r0 to r1, third terminal on b."""
     size.check()
     nodes = ["r0"] + [f"n{i}" for i in range(1, size.segments)] + ["r1"]
     devices = [{"a": nodes[i], "b": nodes[i + 1]} for i in range(size.segments)]
@@ -221,7 +174,7 @@ def subckt(name: str, size: ResSize) -> str:
 
 
 def body_res(size: ResSize, corner: str = "nom", temp: float = 27.0) -> float:
-    """The bodies' R in Ohm as the hand analysis counts them (osslinkcells.analysis.passives):
+    """The bodies' R in Ohm as the hand analysis counts them (osslinkcells.tech.passives):
     rsh L / W per segment at the kit's sheet corner, times (1 + tc1 dT + tc2 dT^2).
     No heads and the drawn W: the kit model's own R is higher (its weff and heads)."""
     size.check()

@@ -1,27 +1,3 @@
-"""Guard rings: a closed band of tap around what it guards, contacted all round,
-and declared by the generator that draws it (design review, R12).
-
-A p ring is tap under psdm in the substrate (port b); an n ring is tap under
-nsdm in an nwell that covers the ring and its hole, so the pfet it guards sits
-in the same well (port w). The band is as wide as a tap strip (one contact
-with licon.7 on both sides); li1 and met1 bands lie over it, and a licon1 with
-its mcon sits at each corner and along each side, no closer than a tap strip's
-pitch. The tap's top and bottom bands run the full length and its sides fit
-between them, so the four pieces abut into one loop.
-
-Every ring comes back with its declaration (RingDecl): the ring check
-(architecture, section 5) tests each declared ring in the GDS and never looks
-for loops, which a broken ring is not. A declaration is written beside the
-GDS as JSON:
-
-    {"cell": "TOP", "rings": [{"name": "ring", "kind": "p",
-      "outer": [x0, y0, x1, y1], "inner": [x0, y0, x1, y1],
-      "guards": ["nfet"], "guarded": [x0, y0, x1, y1]}]}
-
-in um in the top cell's frame: outer and inner are the tap band's outer and
-inner edges, guards names what is inside, guarded is the box of its diffusion.
-"cell" may be left out when the GDS has one top cell.
-"""
 from __future__ import annotations
 
 import dataclasses
@@ -35,11 +11,10 @@ from ..tech import rules
 from . import tap
 
 KINDS = ("p", "n")
-PORT = {"p": "b", "n": "w"}          # the substrate's tap is b, an nwell's is w (issue contract)
+PORT = {"p": "b", "n": "w"}          # the substrate's tap is b, an nwell's is w
 IMPLANT = tap.IMPLANT
 WIDTH = tap.HEIGHT                   # band width: one contact with licon.7 on both sides
-# Least hole side: the implant band reaches nsd/psd.5a into the hole from each
-# side and the hole left in it must keep nsd/psd.1 across.
+# Least hole side: nsd/psd.1 inside the implant band
 MIN_HOLE = snap_up(rules.NSD_PSD_1 + 2 * rules.NSD_PSD_5A)
 
 
@@ -64,8 +39,7 @@ def _inside(a, b) -> bool:
 
 @dataclasses.dataclass(frozen=True)
 class RingDecl(Mapping):
-    """One declared ring, in um. It reads as a mapping of its JSON object too, so
-    code that moves declared boxes as plain dicts takes it as it is."""
+    """One declared ring, in um; it reads as a mapping of its JSON object too."""
     name: str
     kind: str                                   # 'p' or 'n'
     outer: tuple[float, float, float, float]    # outer edge of the tap band
@@ -127,9 +101,7 @@ class RingDecl(Mapping):
 
 
 def _spread(a: int, b: int) -> list[int]:
-    """Contact centres (nm) from a to b inclusive, evenly spread on the grid, at
-    least tap.PITCH apart: n gaps of at least PITCH + one grid step before
-    rounding down to the grid, so no gap falls under PITCH after it."""
+    """Contact centres (nm) from a to b inclusive, evenly spread on the grid, tap.PITCH apart at least."""
     grid, pitch = to_dbu(rules.GRID), to_dbu(tap.PITCH)
     n = max(1, (b - a) // (pitch + grid))
     inner = [a + ((k * (b - a) // n) // grid) * grid for k in range(1, n)]
@@ -138,13 +110,10 @@ def _spread(a: int, b: int) -> list[int]:
 
 def draw(layout, name: str, kind: str, inner, guards: Sequence[str] | str,
          guarded) -> tuple[Cell, RingDecl]:
-    """A closed ring whose tap band's inner edge is the box inner (x0, y0, x1, y1)
-    in um, around the diffusion box guarded of what guards names.
+    """A closed ring whose tap band's inner edge is the box inner, around the diffusion box guarded.
 
-    Returns the ring's cell (port b for a p ring, w for an n ring, on met1) and
-    its declaration, in the frame the ring is drawn in: place the cell at no
-    move, or move the declaration with it (RingDecl.moved).
-    """
+    Returns the ring's cell (port b or w on met1) and its declaration in the cell's own frame:
+    a cell placed with a move needs its declaration moved too (RingDecl.moved)."""
     if kind not in KINDS:
         raise LayoutError(f"ring kind must be 'p' or 'n', not {kind!r}")
     x0, y0, x1, y1 = (float(v) for v in inner)
@@ -164,7 +133,7 @@ def draw(layout, name: str, kind: str, inner, guards: Sequence[str] | str,
     w = WIDTH
     X0, Y0, X1, Y1 = round(x0 - w, 6), round(y0 - w, 6), round(x1 + w, 6), round(y1 + w, 6)
     cell = Cell(layout, name)
-    # Tap: the top and bottom bands run the full length, the sides fit between them.
+    # Tap band in four pieces
     cell.box("tap", X0, Y0, X1, y0)
     cell.box("tap", X0, y1, X1, Y1)
     cell.box("tap", X0, y0, x0, y1)
@@ -173,7 +142,7 @@ def draw(layout, name: str, kind: str, inner, guards: Sequence[str] | str,
     for metal in ("li1", "met1"):
         bands[metal] = [cell.box(metal, X0, Y0, X1, y0), cell.box(metal, X0, y1, X1, Y1),
                         cell.box(metal, X0, y0, x0, y1), cell.box(metal, x1, y0, X1, y1)]
-    # Contacts: one at each corner square's centre, the rest spread between them.
+    # Contacts, corners first
     h = w / 2
     xs = [v / 1000 for v in _spread(to_dbu(round(X0 + h, 6)), to_dbu(round(X1 - h, 6)))]
     ys = [v / 1000 for v in _spread(to_dbu(round(Y0 + h, 6)), to_dbu(round(Y1 - h, 6)))]
@@ -183,14 +152,14 @@ def draw(layout, name: str, kind: str, inner, guards: Sequence[str] | str,
     for cy in ys[1:-1]:
         for cx in (xs[0], xs[-1]):
             tap.contact(cell, round(cx, 6), round(cy, 6))
-    # Implant over the band, nsd/psd.5a past both of its edges.
+    # Implant over the band
     e = rules.NSD_PSD_5A
     a0, b0, a1, b1 = round(X0 - e, 6), round(Y0 - e, 6), round(X1 + e, 6), round(Y1 + e, 6)
     c0, d0, c1, d1 = round(x0 + e, 6), round(y0 + e, 6), round(x1 - e, 6), round(y1 - e, 6)
     for box in ((a0, b0, a1, d0), (a0, d1, a1, b1), (a0, d0, c0, d1), (c1, d0, a1, d1)):
         cell.box(IMPLANT[kind], *box)
     if kind == "n":
-        # One nwell over the ring and its hole, NWELL_5 past the n tap (difftap.8).
+        # nwell over ring and hole
         n = rules.NWELL_5
         cell.box("nwell", round(X0 - n, 6), round(Y0 - n, 6), round(X1 + n, 6), round(Y1 + n, 6))
     cell.port(PORT[kind], bands["met1"][0])
@@ -212,9 +181,7 @@ def write_rings(path, decls, cell: str | None = None) -> Path:
 def read_rings(path) -> tuple[str | None, list[RingDecl]]:
     """The top cell's name (None when not given) and the declared rings of a rings file.
 
-    Raises RingError for a missing file, text that is not JSON, or a declaration
-    that is malformed; an empty list is returned as read (the check fails it).
-    """
+    Raises RingError for a missing, non-JSON or malformed file; an empty list is returned (the check fails it)."""
     path = Path(path)
     try:
         text = path.read_text()

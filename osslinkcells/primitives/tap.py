@@ -1,11 +1,3 @@
-"""p and n tap strips: a row of contacts on tap diffusion, strapped in li1 and met1.
-
-A p tap (psdm) ties the substrate, an n tap (nsdm) ties an nwell, which the
-cell draws around it. The strip is LICON_7 taller than its contacts on each
-side (licon.7), and its met1 rail covers it whole. A guard ring
-(osslinkcells.primitives.ring) is the same band closed round a hole, with the
-same contact stack and pitch.
-"""
 from __future__ import annotations
 
 import math

@@ -1,9 +1,3 @@
-"""sky130A layer map, read at run time from the kit's KLayout layer properties.
-
-No layer number is typed into the code: every (layer, datatype) comes from
-$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp, whose entries are named
-"name.purpose - L/D" with a source "L/D@1" (architecture, section 4: tech/).
-"""
 from __future__ import annotations
 
 import functools

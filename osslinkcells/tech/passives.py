@@ -155,10 +155,8 @@ def gate_cap_per_um2(model: str) -> float:
 
 
 # ---------------------------------------------------------------- a resistor as the kit models it
-# Its body and heads: the subckt's own .param block and resistor lines, read from
-# models_resistors.spice and evaluated with sympy, not retyped.
-# Monte Carlo terms are zero at a corner; the voltage terms of res_xhigh_po's
-# body are taken at zero volts (a bias resistor carries a few hundred mV).
+# Monte Carlo terms are zero at a corner; voltage terms are taken at zero volts
+# (a bias resistor carries a few hundred mV).
 
 _FUNCS = {"max": sympy.Max, "min": sympy.Min, "floor": sympy.floor, "sqrt": sympy.sqrt, "log": sympy.log,
           "abs": sympy.Abs, "tanh": sympy.tanh, "AGAUSS": lambda *a: 0, "GAUSS": lambda *a: 0}
@@ -190,14 +188,9 @@ def _sw_params(corner: str, process: str = "tt") -> dict:
 @functools.lru_cache(maxsize=256)
 def model_resistance(name: str, w: float, l: float, corner: str = "nom", temp: float = 27.0,
                      process: str = "tt") -> float:
-    """R (Ohm) of one res_high_po or res_xhigh_po device of width w and length l
-    (um) as the kit's subckt builds it and ngspice simulates it: the sum of its
-    resistor lines (heads and body, in series from r0 to r1). A line given by
-    its model's rsh times l/w takes the model's tc1, tc2 and tnom; a line with
-    its own `r = {...}` takes none, as ngspice gives it none (tests/test_passives.py
-    compares both with the kit's device in ngspice). So res_xhigh_po, whose lines
-    all carry r = {...}, has no temperature coefficient in simulation, although its
-    model card writes tc1 = -2.47e-3/K (listed in signoff/pending)."""
+    """R (Ohm) of one res_high_po or res_xhigh_po of w by l um as the kit's subckt builds it and ngspice
+    simulates it. A line with its own r = {...} takes no temperature coefficient, as in ngspice: so
+    res_xhigh_po has none, whatever its model card writes."""
     if corner not in CORNERS:
         raise KitModelError(f"resistor corner {corner!r} is not one of {CORNERS}")
     if name not in ("res_high_po", "res_xhigh_po"):

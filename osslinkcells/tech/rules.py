@@ -1,13 +1,6 @@
-"""sky130A rule values used by the generators, in um, each named by its rule.
-
-The values are those of the kit's DRC decks (libs.tech/klayout/drc/sky130A_mr.drc
-and the drc section of libs.tech/magic/sky130A.tech); the name is the rule's
-own, so a reader can find it in either deck.
-"""
-
 GRID = 0.005            # x.1b: manufacturing grid
 
-# Devices in the models of the kit (R11: smaller sizes have no model bin)
+# LVT model bins
 LVT_L_MIN = 0.35        # poly.1b: LVT PMOS gate length; the lvt models start at 0.35 um
 LVT_W_MIN = 0.42        # smallest finger width with a model bin for nfet/pfet_01v8_lvt
 
@@ -81,7 +74,7 @@ NWELL_5 = 0.18          # difftap.8 / nwell: nwell enclosure of pdiff and of n t
 DIFF_NWELL = 0.34       # difftap.9: ndiff to nwell spacing
 PTAP_NWELL = 0.13       # difftap.10: p tap to nwell spacing
 
-# --- MIM capacitor (sky130_fd_pr__cap_mim_m3_1; osslinkcells.primitives.mim) ---
+# MIM capacitor
 CAPM_1 = 1.0            # capm.1: capm width
 CAPM_2A = 0.84          # capm.2a: capm spacing
 CAPM_2B = 1.2           # capm.2b / capm.2b_a: bottom plate (capm grown by capm.3) to bottom plate or other met3
@@ -90,11 +83,10 @@ CAPM_4 = 0.14           # capm.4: capm enclosure of via3
 CAPM_5 = 0.14           # capm.5: capm spacing to via3 not over it
 CAPM_8 = 0.14           # capm.8: capm spacing to via2 (Magic: 0.10 from via2 grown by via2.4)
 CAPM_11 = 1.34          # capm.11: capm to met3 not under it (Magic full rules; the KLayout deck has 0.5)
-MIM_SIDE_MAX = 30.0     # wmax/lmax of the kit's MIM generator (Magic sky130A.tcl); no capm rule gives one
+MIM_SIDE_MAX = 30.0     # wmax/lmax of the kit's MIM generator in Magic; no capm rule gives one
 
-# --- Native nfet (sky130_fd_pr__nfet_03v3_nvt; osslinkcells.primitives.nvt) ---
-# Sizes: the bins of the kit's model (libs.tech/combined/continuous/models_fet.spice,
-# ntvnative_model.1 to .8); ngspice takes a bin for lmin <= L < lmax and wmin <= W < wmax.
+# Native nfet
+# Model bins: lmin <= L < lmax, wmin <= W < wmax (upper ends open)
 NVT_L_MIN = 0.5         # lowest lmin of the bins; also hvpoly.13, the gate length inside HVI
 NVT_L_END = 0.908       # highest lmax of the bins: L must stay under it (0.905 on the grid)
 NVT_W_MIN = 0.42        # lowest wmin of the bins, per finger; also diff/tap.2 in Magic
@@ -106,23 +98,16 @@ HVNTM_6A = 0.185        # hvntm.6a: p+ tap to hvntm
 HVI_2A = 0.7            # hvi.2a: HVI spacing
 HVI_5 = 0.7             # hvi.5: HVI to nwell
 
-# --- guard rings (osslinkcells.primitives.ring; the ring check, osslinkcells.checks.rings) ---
-# Not drawing rules: the kit's typical tap resistances (its r+c parameters rdn,
-# rdp, rcn, rcp), which set how far apart a ring's contacts may be.
+# Tap resistances (not rules)
 RDN = 120.0             # rdn: n+ diffusion sheet resistance, ohm/sq
 RDP = 197.0             # rdp: p+ diffusion sheet resistance, ohm/sq
 RCN = 182.0             # rcn: one licon on n+ diffusion, ohm
 RCP = 600.0             # rcp: one licon on p+ diffusion, ohm
 
-# --- unit-cap array (osslinkcells.composites.cap_array) ---
+# Unit-cap array
 M4_5B = 0.4             # m4.5ab / met4.5b: spacing of met4 wider than 3 um (a large unit's top plate) to other met4
 
-# --- poly resistors (res_high_po, res_xhigh_po; osslinkcells.primitives.res) ---
-# Magic's sky130A.tech reads a body as xhrpoly (res_high_po) or uhrpoly
-# (res_xhigh_po) where poly lies under poly.res, npc and rpm or urpm (and psdm
-# for xhrpoly); the poly under rpm/urpm but not poly.res is the head (xpc),
-# which reaches XPC_INTO_BODY back into poly.res, and the body's L is the
-# poly.res length (it extracts l = body + 2 XPC_INTO_BODY).
+# Poly resistors
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # the kit's devices: its generator and fixed-width subcircuits
 RES_W_MIN = 0.35        # Magic: width xhrpoly / uhrpoly (P+ poly.1a); the KLayout deck has none
 RES_L_MIN = 0.5         # lmin of the kit's generator for both resistors

@@ -1,10 +1,6 @@
 ramp check: I_c steered into C1 / C2 by kit switches, {{ corner }}, {{ temp }} C
-* The schematic-level ramp of architecture, section 2 ("Ramp"), checked against
-* osslinkcells.analysis.ramp (design review, R8). Ideal bench elements: the
-* I_c source, C1, C2{% if cx > 0 %}, cx (node x's capacitance that the ideal
-* source lacks: the real source's drain junction and wiring){% endif %}, bpsk and
-* bpsk_b. Switches are the kit's lvt devices with the source and drain areas
-* of the drawn MOS primitive's end regions.
+* Ideal I_c, C1, C2{% if cx > 0 %}, cx (the real source's drain junction and wiring on x){% endif %}, bpsk and bpsk_b;
+* kit switches with the drawn primitive's end regions.
 .lib {{ kit_root }}/libs.tech/combined/sky130.lib.spice {{ corner }}
 .option temp={{ temp }}
 
@@ -12,8 +8,7 @@ vdd vdd 0 {{ vdd }}
 ic vdd x {{ i_c }}
 {% if cx > 0 %}cx x 0 {{ cx }}
 {% endif %}
-* Steering: pfet to out_1 while bpsk is high (gate bpsk_b), to out_2 while it
-* is low (gate bpsk); nfet resets hold the idle capacitor at 0 V.
+* Steering and reset
 xs1 out_1 bpsk_b x vdd sky130_fd_pr__pfet_01v8_lvt {{ dev }}
 xs2 out_2 bpsk x vdd sky130_fd_pr__pfet_01v8_lvt {{ dev }}
 xr1 out_1 bpsk_b 0 0 sky130_fd_pr__nfet_01v8_lvt {{ dev }}
@@ -26,8 +21,7 @@ vb bpsk 0 pwl({% for t, v in bpsk %}
 vbb bpsk_b 0 pwl({% for t, v in bpsk %}
 + {{ "%.6g"|format(t) }} {{ vdd - v }}{% endfor %} )
 
-* The on switch alone, out held by vod: node xd is the switch's floor V_floor
-* with out at the normal peak, and out + V_switch near the top.
+* On switch alone, out held by vod: V_floor and V_switch
 id vdd xd {{ i_c }}
 xsd od 0 xd vdd sky130_fd_pr__pfet_01v8_lvt {{ dev }}
 xrd od 0 0 0 sky130_fd_pr__nfet_01v8_lvt {{ dev }}

@@ -6,7 +6,7 @@ fitted EKV equation of design/device_fit.csv (ngspice DC runs of the kit's
 models); passives are read from the kit's model files. Corners are the
 block's eleven at 1.0 V; f = 16 MHz and 400 mV peak at vin unless a table
 says otherwise. C_par and C_x are estimates until the first extraction
-(C_par = 6.12 fF; design review, R5).
+(C_par = 6.12 fF; Design review of the plan, R5).
 
 ## Bias scheme
 
@@ -21,7 +21,7 @@ tt 27 C. Spread = (greatest - least) / (greatest + least).
 
 The window at delta = 0 is 19.8 ns wide (+-22 % about its centre). Chosen: scheme (b), the V_GS-referenced source: the least spread of the
 schemes the library can build now; (a) spends the whole window on its own, and (c) needs a
-rectified-carrier detector and a switched-capacitor source not built yet (design notes, bias
+rectified-carrier detector and a switched-capacitor source not built yet (Design notes, Bias
 scheme (c)). Under the kit's resistor and capacitor corners (not among the locked corners)
 (b) moves with R C and leaves the window; that crossing stays an open row of
 `make characterise`.
@@ -100,7 +100,7 @@ recovery = t_reset + t_recover + t_inv + t_NOR; recovery left = t_M,min - 5 ns s
 Whole block: 2.26 uW (target 3.8, limit 10, stretch 2).
 Over target: reference, mirrors, limiter bias by 0.50 uW.
 
-With the I_c source at four times its width (the planted fault, R4): 2.93 uW, 0.67 uW more, ramp clipping included; the power goal is set at the prediction plus 25 %: 2.83 uW.
+With the I_c source at four times its width (the planted fault of Design review of the plan, R4): 2.93 uW, 0.67 uW more, ramp clipping included; the power goal is set at the prediction plus 25 %: 2.83 uW.
 
 ## What the analysis predicts for each row
 
@@ -127,4 +127,4 @@ With the I_c source at four times its width (the planted fault, R4): 2.93 uW, 0.
   delays t_d and the recovery are first-order (C V / I) figures; the DFF set-up is taken
   as two gate delays. Mismatch is not in the analysis: margin_mv's 40 seeds are not predicted.
 - The Schmitt inverts (bpsk is high while sin is low), so the low-pass servo takes bpsk, not
-  bpsk_b, back into sin; from bpsk_b the loop would be positive (design notes, input bias).
+  bpsk_b, back into sin; from bpsk_b the loop would be positive (Design notes, Input bias).
