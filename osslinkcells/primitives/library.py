@@ -17,7 +17,7 @@ FLIPS = ((False, False), (True, False), (False, True), (True, True))   # (mirror
 ISLAND_GAP = 4.0      # um between islands: past nwell.2a (1.27) with the halos, so islands never interact
 ISLANDS_PER_ROW = 8
 SUBSTRATE = "vss"     # every p tap's net: the one p substrate
-MIRROR_CURRENT = "100n"   # A into a mirror's reference: weak inversion for 0.42/2.0 units, as the bias's mirrors run
+MIRROR_CURRENT = "100n"   # A into a mirror's reference: weak inversion in its 0.42/4.0 units
 PAIR_CURRENT = "100n"     # A into each side of a pair
 
 

@@ -1,7 +1,7 @@
 # Runs
 
 Wall time and size of each sign-off run, with the commit and command that
-made it (architecture, section 7; design review, R3 and R10). Machine: the
+made it. Machine: the
 `chip` kind, 8 cores. Figures are on the extracted netlists (Magic, "c"
 parasitics).
 
@@ -55,6 +55,37 @@ signoff/cells.toml: 2 cells, DRC (KLayout, Magic), LVS, extraction; 2 benches
 x 11 corners = 22 ngspice runs (a DC sweep and one transient each).
 signoff/bpsk_demod.toml simulates nothing yet: the block and its benches are
 not built.
+
+## Fingers in mismatch runs
+
+The renderer wrote an N-finger device as `nf=1 m=N` until 151ff28; it now
+writes `nf=1 mult=N m=N`, since the kit's mismatch term divides by
+sqrt(l*w*mult) and mult defaults to 1.
+
+- tests/test_multiplicity.py (40 fixed-seed instances of nfet_01v8_lvt
+  W=0.42 L=4 at V_GS 0.45 V, tt_mm, one finger against four fingers as the
+  renderer writes them): sigma ratio 0.498, mean ratio 3.966 on the new form;
+  1.000 and 4.000 on the old one, which fails the test's 0.35 to 0.65 band
+  (`python3 -m pytest -q -s tests/test_multiplicity.py`, run once with
+  4be5e1d's `render.mos` swapped in).
+- signoff/primitives.toml in CI at 151ff28: SIGNOFF PASS, pair offsets over
+  10 samples npair_1x1x2 -5.30 to +3.45 mV and ppair_1x1x2 -7.20 to +5.40 mV;
+  mirror ratio error nmirror_0p42x4x2x4 -0.13 % (ss_0c) to +1.84 % (ff_100c),
+  pmirror_0p42x4x1x3 -2.03 % (ss_0c) to +1.53 % (ff_100c). These equal the
+  figures at 5dee154: the rows are judged on Magic's extraction, which writes
+  each finger as a device line of its own (npair_1x1x2: ten lines of W=1
+  L=1), so the layout's runs had the right spread before. The old form
+  reached the schematic runs only: our tests, `signoff sim --schematic` and
+  the block's `/schematic` items.
+- The pair bench on the schematic, `signoff sim signoff/primitives.toml
+  comp_pair --corner tt_27c --schematic --samples 10`: sigma 5.91 mV
+  (npair) and 10.6 mV (ppair, 2 of 10 samples outside the +-15 mV row) at
+  4be5e1d; 4.16 mV and 7.56 mV, all inside, at 151ff28.
+- Second simulation of the same point: npair_1x1x2's rendered schematic
+  against its extracted netlist, 120 samples each (60 instances at seeds 3
+  and 4, tt_mm, 100 nA a side, plain ngspice; a one-off deck on the
+  extraction that CI left at 151ff28, not kept in the tree): sigma 3.39 mV
+  and 3.95 mV.
 
 ## make analysis
 
