@@ -30,7 +30,7 @@ C_WIRE_NET = 1e-15         # wiring of a short local net, F (estimate)
 C_PH_TR = 5e-15            # ph_tr: DFF clock, port and wiring, F (estimate)
 C_C = 1e-12                # coupling capacitor on sin, F
 
-# Sizes by hand, where no figure of the analysis picks them
+# Fixed sizes: no figure of the analysis picks them
 SWITCH = MosSize(PFET, 0.42, 0.35)      # steering: the smallest legal switch, least charge injection
 RESET = MosSize(NFET, 0.42, 0.35)       # reset: a 0.42/0.35 nfet discharges 50 fF in about a ns
 SOURCE_L = 4.0                          # I_c mirror units: at 2 um the mirror missed its 3 % ratio row at ff_100c (3.5 %)
