@@ -17,6 +17,12 @@ Command: `git clone /work/main ci-main && cd ci-main && HOME=$(mktemp -d) bash .
 | 5dee154 | 266 s | 536 passed in 40.1 s | 4 s, SIGNOFF PASS | 1 s, SIGNOFF OPEN |
 | 85ecbe2 | 334 s | 601 passed in 40.0 s | 67 s, SIGNOFF PASS (5 cells) | 0 s, SIGNOFF OPEN |
 | 85244f4 | 450 s | 669 passed in 47.1 s | 62 s, SIGNOFF PASS (5 cells) | 0 s, SIGNOFF OPEN |
+| b285558 | 703 s | 685 passed in 104.3 s | 114 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
+
+At b285558 signoff/primitives.toml took 428 s in CI (SIGNOFF PASS, both
+faults caught). The machine ran slower that day, not the change: in a clone at
+4be5e1d, before it, `signoff run signoff/cells.toml` took 122 s against 54 to
+62 s in CI before.
 
 At 85244f4 signoff/primitives.toml took 309 s in CI: 32 cells (21 standalone,
 now with res_high_po and res_xhigh_po, and 11 sweep cells of 176 islands
