@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := primitives cells bpsk_demod
 
-.PHONY: all install lock fit analysis netlists gds check-rings check-centroid signoff test demo clean
+.PHONY: all install lock fit analysis second netlists gds check-rings check-centroid signoff test demo clean
 
 all: netlists gds
 
@@ -22,6 +22,12 @@ fit: install
 
 analysis: fit
 	$(PYTHON) -m osslinkcells.analysis.pick
+
+# Second simulations of the analysis: schematic runs of the reference and the
+# clk2f source on the committed sizing; the report reads their results files.
+second: install
+	$(PYTHON) -m osslinkcells.analysis.sim_reference --write design/second/reference.toml
+	$(PYTHON) -m osslinkcells.analysis.sim_tracking --write design/second/tracking.toml
 
 # netlists and gds run the package from this folder (python3 -m from the root),
 # never installing it: a fault's build runs them in a copy of the project.

@@ -15,7 +15,7 @@ round gave none, so they are ours.
 
 Figures marked analysed come from ``make analysis`` (the hand analysis report,
 which names its commit: R1, R2, R4, R5 and R8 first at 227ecdb, R6 at
-85244f4, the report now at 0133a9d) and from ``make test`` in ``.ci/run``.
+85244f4; the report names the commit of its run) and from ``make test`` in ``.ci/run``.
 
 First round
 -----------
@@ -126,8 +126,8 @@ Second review of the plan
      - Scheme (c) switched from bpsk follows the data by a factor of 2: no t_M holds on both equal and alternating bits.
      - serious
      - C_s switched at a rate that flips do not change: clk2f, one pulse every half-cycle (design notes, "Bias scheme (c)").
-     - t_M/T on equal and on alternating data at 14, 16, 18 MHz within 5 % of each other.
-     - Open: the reference is not built (osslinkcells:bench:data_pattern).
+     - t_M/T on equal and on alternating data: at 11 and 21 MHz at tt_27c in the hand analysis report's second simulations; at 14, 16, 18 MHz within 5 % of each other in the cells' bench.
+     - Partly answered: +0.013 at 11 MHz and +0.014 at 21 MHz (alternating less equal) in the second simulations. Open: 14 to 18 MHz, other corners, the cells' bench (osslinkcells:bench:data_pattern).
 
 Second round: the frequency-tracking bias
 -----------------------------------------
@@ -151,9 +151,9 @@ Second round: the frequency-tracking bias
    * - S2
      - At a flip's cusp the band detector's overdrive lasts 2h/(A*omega), 4.7 ns at 18 MHz and 400 mV; a missed cusp halves f_sw and every bit is lost.
      - serious
-     - The detector sized against the cusp at 21 MHz and up to 1.0 V peak; its budget 2 uW; a band equal to the Schmitt's hysteresis band.
-     - Detector rows: exactly 2 clk2f pulses a period on equal, alternating and PRBS data at 11, 16, 21 MHz, at the least amplitude and at 1.0 V, every corner.
-     - Open (osslinkcells:cells:detector).
+     - No band detector: clk2f from bpsk's edges merged with ph_tr's falls, two events a period while t_M lies in its window, with no comparator; its stuck state needs a preamble of equal bits (design notes, clk2f source).
+     - The hand analysis report, clk2f source (the band detector's comparator current per corner) and Second simulations (events a period at 21 MHz and 1.0 V on alternating data; the stuck state entered and left). Cell rows: exactly 2 pulses a period on equal, alternating and PRBS data at 11, 16, 21 MHz, 400 mV and 1.0 V, every corner.
+     - Answered in the analysis: two band comparators would need over 2 uW at 9 of 11 corners; the merged source gave 2 events in every period at tt_27c in the second simulations. Open: the cell and its rows (osslinkcells:cells:detector), the preamble (osslinkcells:bench:preamble).
    * - S3
      - Without a carrier the Schmitt and its RC servo oscillate; every half trips, ph_tr strobes and data toggles.
      - serious
@@ -164,20 +164,20 @@ Second round: the frequency-tracking bias
      - A 100 us supply ramp at eleven corners and under the start-up fault passes the cells configuration's budget about fourfold.
      - serious
      - In CI the 100 us ramp at the slowest corner only; the cells configuration counted in carrier periods, under 20,000.
-     - "Runs": the cells run's carrier periods and wall time.
-     - Open (osslinkcells:budget:cells_periods).
+     - The hand analysis report, Carrier periods of the cells configuration (a plan); then "Runs": the cells run's carrier periods and wall time.
+     - Planned under 20,000 (the hand analysis report); open until the reference's and clk2f source's benches are in the cells configuration and a run's count stands in doc/runs.md (osslinkcells:budget:cells_periods).
    * - S5
      - One MIM unit of five is 18 % of C_tot: the MIM counts cannot be the 2 % step.
      - minor
      - The mirror ratio as the fine trim, at least 50 units on its finer side.
      - The analysis prints the t_M step of one mirror unit.
-     - Open (osslinkcells:analysis:mirror_trim).
+     - Answered: N_c = 66 units on the finer side; one unit moves t_M by 1.5 % (the hand analysis report, Reference).
    * - S6
      - The ramp core was to be routed with scheme (b)'s mirror; scheme (c) picks another.
      - minor
      - The analysis for scheme (c) runs before the ramp core.
      - Order of work.
-     - Open (osslinkcells:analysis:scheme_c).
+     - Answered for the order of work: the analysis for scheme (c) picks the mirror (N_c / N_s) and the reference; the ramp core is next (osslinkcells:cells:ramp_core).
    * - S7
      - The analysis over-predicts the margin by 16 to 45 % at four of five corners: the fit puts the clinv trip 6 to 30 mV high and delta leaves the Schmitt's delays out.
      - serious

@@ -34,12 +34,13 @@ def _positive(path: Path, cell: str, name: str, value):
     return value
 
 
-def load(path: Path | str = SIZING) -> dict:
-    """Read and check the sizing file: every device a model, W, L and a finger count."""
+def load(path: Path | str = SIZING, needs: dict | None = None) -> dict:
+    """Read and check the sizing file: every device a model, W, L and a finger count.
+    `needs` names other cells' devices and numbers (default: the cells of NEEDS)."""
     path = Path(path)
     data = _data(path)
     sizes: dict = {}
-    for cell, (devices, numbers) in NEEDS.items():
+    for cell, (devices, numbers) in (NEEDS if needs is None else needs).items():
         table = data.get(cell)
         if not isinstance(table, dict):
             raise SizingError(f"sizing file {path} has no [{cell}] table")

@@ -192,3 +192,17 @@ def design_sizes() -> dict:
 @pytest.fixture(scope="session")
 def case_sizes() -> dict:
     return sizes.load(CASES / "sizing_unequal.toml")
+
+
+@pytest.fixture(scope="session")
+def table():
+    """The committed device fit."""
+    from osslinkcells.analysis import fit
+    return fit.load()
+
+
+@pytest.fixture(scope="session")
+def corners():
+    """The block's corners by name."""
+    from osslinkcells.analysis import fit
+    return {c["name"]: c for c in fit.corners()}

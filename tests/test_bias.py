@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from osslinkcells.analysis import bias, ekv, fit
+from osslinkcells.analysis import bias, ekv
 from osslinkcells.analysis.bias import BiasError
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -16,16 +16,6 @@ NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 N = ekv.Params(NFET, 0.35, "made_up", 27.0, 0.40, 1.4, 2e-7, 0.0, 0.0)
 P = ekv.Params(PFET, 0.35, "made_up", 27.0, 0.40, 1.4, 0.8e-7, 0.0, 0.0)
 LIM = ekv.Params(PFET, 1.0, "made_up", 27.0, 0.40, 1.4, 0.8e-7, 0.0, 0.0)
-
-
-@pytest.fixture(scope="module")
-def table():
-    return fit.load()
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return {c["name"]: c for c in fit.corners()}
 
 
 def _kit_tc() -> tuple[float, float]:

@@ -9,6 +9,7 @@ import pytest
 from osslinkcells import sizes
 from osslinkcells.analysis import bias, pick, schmitt, window
 from osslinkcells.analysis.pick import CornerFigures, SizingError
+from osslinkcells.primitives.mos import MosSize
 
 NS = 1e-9
 
@@ -62,53 +63,6 @@ def test_mirror_units_out_of_reach_raises():
     assert abs(n_c / n_r - 0.2) / 0.2 < 0.01, f"mirror_units(0.2) returned {n_c}/{n_r} = {n_c / n_r:.4f}"
 
 
-# ---------------------------------------------------------------- centre
-
-def test_centre_by_hand():
-    # One corner, t = 50 ns in 40..60 ns: s = 1; t = 25 ns: s = 2.
-    assert pick.centre([50 * NS], [40 * NS], [60 * NS]) == pytest.approx(1.0, rel=1e-9)
-    assert pick.centre([25 * NS], [40 * NS], [60 * NS]) == pytest.approx(2.0, rel=1e-9)
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_centre_equalises_the_worst_margins(order):
-    # Both corners in 30..70 ns, t_M 40 and 50 ns: the worst lower margin is 40 s - 30 (the
-    # short t_M), the worst upper 70 - 50 s (the long one); equal at s = 100/90 = 1.1111,
-    # each margin 14.44 ns.
-    t, lo, hi = [40 * NS, 50 * NS], [30 * NS, 30 * NS], [70 * NS, 70 * NS]
-    t, lo, hi = ([x[i] for i in order] for x in (t, lo, hi))
-    s = pick.centre(t, lo, hi)
-    assert s == pytest.approx(100 / 90, rel=1e-9)
-    lower = min(s * a - b for a, b in zip(t, lo))
-    upper = min(b - s * a for a, b in zip(t, hi))
-    assert lower == pytest.approx(upper, abs=1e-18)
-    assert lower == pytest.approx(14.444 * NS, rel=1e-4)
-
-
-def test_centre_with_unequal_bounds_by_hand():
-    # Corner A: t 40 ns in 35..60 ns; corner B: t 50 ns in 30..70 ns. The worst lower margin is
-    # A's 40 s - 35, the worst upper B's 70 - 50 s: equal at s = 105/90 = 1.1667, where A's
-    # lower and B's upper are 11.67 ns and B's lower (28.33) and A's upper (13.33) are greater.
-    s = pick.centre([40 * NS, 50 * NS], [35 * NS, 30 * NS], [60 * NS, 70 * NS])
-    assert s == pytest.approx(105 / 90, rel=1e-9)
-    assert pick.centre([50 * NS, 40 * NS], [30 * NS, 35 * NS], [70 * NS, 60 * NS]) == pytest.approx(s, rel=1e-12)
-
-
-def test_centre_refuses_unequal_lists_and_no_balance():
-    with pytest.raises(SizingError, match="equal lists"):
-        pick.centre([40 * NS, 50 * NS], [30 * NS], [70 * NS, 70 * NS])
-    with pytest.raises(SizingError, match="equal lists"):
-        pick.centre([40 * NS], [30 * NS], [70 * NS, 70 * NS])
-    with pytest.raises(SizingError, match="equal lists"):
-        pick.centre([], [], [])
-    # The scale is searched over 0.1 to 10: a balance at s = 0.11 is found, one at s = 0.09 is not.
-    assert pick.centre([100 * NS], [10 * NS], [12 * NS]) == pytest.approx(0.11, rel=1e-9)
-    with pytest.raises(SizingError, match="balances"):
-        pick.centre([100 * NS], [8 * NS], [10 * NS])
-    with pytest.raises(SizingError, match="balances"):
-        pick.centre([1 * NS], [10 * NS], [10.2 * NS])
-
-
 # ---------------------------------------------------------------- worst
 
 def test_worst_in_both_orders():
@@ -147,40 +101,6 @@ def test_input_bias_judges_the_worst_corner_not_the_first():
     assert pick.pick_input_bias(_deltas(fixed=(0.001, 0.04), rc_servo=(0.03, 0.03))) == "rc_servo"
 
 
-# ---------------------------------------------------------------- stretch verdict
-
-def test_stretch_met():
-    # 11 to 21 MHz at delta 0 and no delays: 45.45 ns < t_M < 47.62 ns
-    rows = [_row("tt_27c", t_m=46.5 * NS), _row("ss_0c", t_m=46.0 * NS)]
-    assert pick.stretch_verdict(rows)["verdict"] == "met"
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_stretch_not_met_names_the_corner(order):
-    rows = [_row("tt_27c", t_m=46.5 * NS), _row("ss_0c", t_m=45.0 * NS)]
-    rows = [rows[i] for i in order]
-    verdict = pick.stretch_verdict(rows)
-    assert verdict["verdict"] == "not met"
-    assert "1 of 2 corners" in verdict["why"]
-    assert "ss_0c" in verdict["why"]
-    assert "45.5 to 47.6 ns" in verdict["why"]
-
-
-def test_stretch_just_past_each_bound():
-    lo, hi = window.bounds(11e6, 21e6, 0.0, 0.0, 0.0)
-    assert pick.stretch_verdict([_row(t_m=lo * 1.001)])["verdict"] == "met"
-    assert pick.stretch_verdict([_row(t_m=lo * 0.999)])["verdict"] == "not met"
-    assert pick.stretch_verdict([_row(t_m=hi * 0.999)])["verdict"] == "met"
-    assert pick.stretch_verdict([_row(t_m=hi * 1.001)])["verdict"] == "not met"
-
-
-def test_stretch_empty_window():
-    # |delta| 0.05, t_r = t_d = 1 ns: 0.55/11 MHz + 1 ns = 51 ns lies above 0.95/21 MHz - 1 ns = 44.2 ns
-    verdict = pick.stretch_verdict([_row(t_m=46.5 * NS, delta=-0.05, t_r=1 * NS, t_d=1 * NS)])
-    assert verdict["verdict"] == "not met"
-    assert "empty window" in verdict["why"]
-
-
 # ---------------------------------------------------------------- least amplitude
 
 def _att() -> float:
@@ -215,9 +135,15 @@ def test_least_amplitude_outside_the_window_raises():
 
 # ---------------------------------------------------------------- the sizing file
 
+def _pick() -> pick.Pick:
+    loop = pick.loop_for(25, 16, 52, n_t=2, c_h_units=2, c_p_units=30)
+    return pick.Pick(bias.Design(), [], "c", "fixed", 52, 16, [], loop)
+
+
 def test_write_sizing_reads_back(tmp_path):
-    design = bias.Design()
-    chosen = pick.Pick(design, 1e6, [], "b", "fixed", 53, 25, [])
+    from osslinkcells.netlist import clk2f, reference
+    chosen = _pick()
+    design = chosen.design
     path = tmp_path / "sizing.toml"
     pick.write_sizing(chosen, path)
     text = path.read_text()
@@ -228,9 +154,175 @@ def test_write_sizing_reads_back(tmp_path):
     # I_lim 0.2 uA is 200 nA
     assert found["clinv"]["i_lim_na"] == pytest.approx(200.0)
     block = tomllib.loads(text)["block"]
-    assert (block["ic_units"], block["ref_units"]) == (53, 25)
+    assert block["bias_scheme"] == "c"
     assert block["input_bias"] == "fixed"
-    assert block["r_mohm"] == pytest.approx(1.0)
-    # 1 MOhm of res_high_po at 0.35 um and 27 C: 1e6 / (928.57 * 0.998469) = 1078.6 um
-    assert block["r_high_po_um"] == pytest.approx(1078.6, rel=1e-3)
-    assert block["r_xhigh_po_um"] == 0.0
+    assert not any(key.startswith("r_") for key in block)
+    ref = reference.load(path)
+    assert (ref["n_1"], ref["n_s"], ref["n_c"], ref["c_h_units"], ref["c_p_units"]) == (25, 16, 52, 2, 30)
+    assert tomllib.loads(text)["reference"]["n_t"] == 2
+    assert ref["m1"] == pick.REF_M1 and ref["sense_n"] == pick.REF_STARTUP_DEVICES["sense_n"]
+    # every device and number the reference's netlist reads, and no other
+    table = tomllib.loads(text)["reference"]
+    assert set(reference.DEVICES) | set(reference.NUMBERS) <= set(table)
+    assert set(table) - set(reference.DEVICES) - set(reference.NUMBERS) == {"clk2f_source"}
+    assert clk2f.load(path)["stages"] == pick.CLK2F_STAGES
+    assert clk2f.load(path)["delay_n"] == pick.CLK2F["delay_n"]
+
+
+def test_write_sizing_without_a_loop_raises(tmp_path):
+    chosen = dataclasses.replace(_pick(), loop=None)
+    with pytest.raises(SizingError, match="no reference loop"):
+        pick.write_sizing(chosen, tmp_path / "sizing.toml")
+
+
+# ---------------------------------------------------------------- carrier periods
+
+def test_period_count_by_hand():
+    # 2 runs of 41.2 us at 16 MHz: 659.2 periods each, rounded up to 660
+    rows, total = pick.period_count((("a", 2, 41.2, 16.0), ("b", 1, 1.0, 16.0)))
+    assert rows == [("a", 2, 1320), ("b", 1, 16)]
+    assert total == 1336
+
+
+def test_period_count_rounds_up_just_past_a_whole_period():
+    assert pick.period_count((("a", 1, 1.0001, 16.0),))[1] == 17
+    assert pick.period_count((("a", 1, 1.0, 16.0),))[1] == 16
+
+
+@pytest.mark.parametrize("row", [("a", 0, 1.0, 16.0), ("a", 1, 0.0, 16.0), ("a", 1, 1.0, -16.0)])
+def test_period_count_refuses_an_empty_row(row):
+    with pytest.raises(SizingError, match="period count"):
+        pick.period_count((row,))
+
+
+def test_period_count_of_the_plan_is_under_its_bound():
+    assert pick.period_count()[1] < pick.PERIODS_MAX
+
+
+# ---------------------------------------------------------------- clk2f power
+
+def test_clk2f_power_by_hand():
+    # p = 0: 2 bpsk edges a period, each a half cycle of the chain; 2 pulses a period
+    pair = {k: pick.gate_cap(pick.CLK2F[f"{k}_n"]) + pick.gate_cap(pick.CLK2F[f"{k}_p"])
+            for k in ("edge", "delay", "gate", "out")}
+    chain = 3 * pair["delay"] + 2 * pair["edge"] + 2 * pair["gate"] + 5 * pick.C_WIRE_NET
+    pulse = pair["out"] + 3 * pick.C_WIRE_NET + pick.clk2f_load()
+    f = 16e6
+    assert pick.clk2f_power(1.0, f, 0.0) == pytest.approx(chain * f + pulse * 2 * f, rel=1e-12)
+    # p = 1: one bpsk edge and two ph_tr edges a period
+    assert pick.clk2f_power(1.0, f, 1.0) == pytest.approx(chain * 1.5 * f + pulse * 2 * f, rel=1e-12)
+
+
+def test_clk2f_power_grows_with_flips_and_refuses_a_density_past_one():
+    assert pick.clk2f_power(1.0, 16e6, 1.0) > pick.clk2f_power(1.0, 16e6, 0.0)
+    with pytest.raises(SizingError, match="flip density"):
+        pick.clk2f_power(1.0, 16e6, 1.01)
+    with pytest.raises(SizingError, match="flip density"):
+        pick.clk2f_power(1.0, 16e6, -0.01)
+
+
+def test_gate_cap_counts_fingers():
+    one = pick.gate_cap(MosSize("nfet_01v8_lvt", 0.42, 0.35))
+    assert pick.gate_cap(MosSize("nfet_01v8_lvt", 0.42, 0.35, 4)) == pytest.approx(4 * one)
+
+
+# ---------------------------------------------------------------- merged source
+
+def test_merged_source_locks_on_equal_bits_not_on_the_preamble():
+    found = pick.merged_source(16.0)
+    assert found["acquisition"]["equal"] is not None
+    assert found["acquisition"]["alternating"] is None
+    rows = {r["data"]: r for r in found["rows"]}
+    assert rows["alternating"]["stuck_holds"] and not rows["equal"]["stuck_holds"]
+    assert rows["equal"]["runaway_holds"] and not rows["alternating"]["runaway_holds"]
+    assert all(r["window"] == pytest.approx(2.0) for r in rows.values())
+
+
+# ---------------------------------------------------------------- loop filter
+
+def _fake_loop_models(monkeypatch, settle_by_cp: dict, zeta: float = 1.0, ripple: float = 0.001):
+    from osslinkcells.analysis import reference
+    monkeypatch.setattr(pick, "size_loop", lambda design, loop, table, corners: loop)
+    monkeypatch.setattr(reference, "solve", lambda loop, design, c, table, f: None)
+    monkeypatch.setattr(reference, "dynamics", lambda loop, point, corner, table:
+                        reference.Dynamics(1e-9, 15.0, 1e-7, 1e6, zeta, ripple))
+
+    def transient(loop, c, table, f, design=None):
+        settle = settle_by_cp[loop.c_p_units]
+        if settle is None:
+            raise reference.ReferenceError("not settled")
+        return reference.Settling(settle, 0.0, 1e-7)
+    monkeypatch.setattr(reference, "transient", transient)
+
+
+@pytest.mark.parametrize("settles", [(1.0e-6, 1.5e-6), (1.5e-6, 1.0e-6)])
+def test_pick_loop_takes_the_least_settling_in_both_orders(monkeypatch, settles):
+    _fake_loop_models(monkeypatch, {10: settles[0], 20: settles[1]})
+    loop, tried = pick.pick_loop(bias.Design(), pick.loop_for(25, 16, 52), {}, [{"name": "tt_27c"}],
+                                 {"n_t": (1,), "c_h_units": (4,), "c_p_units": (10, 20)})
+    assert loop.c_p_units == (10 if settles[0] < settles[1] else 20)
+    assert [t[2] for t in tried] == [10, 20]
+
+
+def test_pick_loop_skips_an_unsettled_loop_and_a_low_zeta(monkeypatch):
+    _fake_loop_models(monkeypatch, {10: None, 20: 1.9e-6})
+    loop, _ = pick.pick_loop(bias.Design(), pick.loop_for(25, 16, 52), {}, [{"name": "tt_27c"}],
+                             {"n_t": (1,), "c_h_units": (4,), "c_p_units": (10, 20)})
+    assert loop.c_p_units == 20
+    _fake_loop_models(monkeypatch, {10: 1e-6}, zeta=pick.ZETA_MIN * 0.99)
+    with pytest.raises(SizingError, match="no loop filter"):
+        pick.pick_loop(bias.Design(), pick.loop_for(25, 16, 52), {}, [{"name": "tt_27c"}],
+                       {"n_t": (1,), "c_h_units": (4,), "c_p_units": (10,)})
+    _fake_loop_models(monkeypatch, {10: 1e-6}, ripple=pick.RIPPLE_MAX * 1.01)
+    with pytest.raises(SizingError, match="no loop filter"):
+        pick.pick_loop(bias.Design(), pick.loop_for(25, 16, 52), {}, [{"name": "tt_27c"}],
+                       {"n_t": (1,), "c_h_units": (4,), "c_p_units": (10,)})
+
+
+# ---------------------------------------------------------------- candidate choice
+
+# rows of (margin over 14 to 18 MHz, margin at 11 and 21 MHz, recovery left, reference power)
+GOOD_A = (4e-9, 1e-9, 10e-9, 0.5e-6)
+GOOD_B = (6e-9, 2e-9, 10e-9, 0.8e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choose_takes_the_least_power_of_the_good_in_both_orders(order):
+    rows = [[GOOD_A, GOOD_B][i] for i in order]
+    assert rows[pick.choose(rows)] == GOOD_A
+
+
+def test_choose_breaks_a_power_tie_by_the_greater_margin():
+    rows = [(4e-9, 1e-9, 10e-9, 0.5e-6), (5e-9, 1e-9, 10e-9, 0.5e-6)]
+    assert pick.choose(rows) == 1
+    assert pick.choose(rows[::-1]) == 0
+
+
+def test_choose_just_past_each_bound():
+    low_power = 0.1e-6
+    # margin just under MARGIN_MIN, margin at the ends zero, no recovery left: each loses to GOOD_B
+    for bad in [(pick.MARGIN_MIN * 0.999, 1e-9, 10e-9, low_power), (4e-9, 0.0, 10e-9, low_power),
+                (4e-9, 1e-9, 0.0, low_power)]:
+        assert pick.choose([bad, GOOD_B]) == 1
+    assert pick.choose([(pick.MARGIN_MIN, 1e-12, 1e-12, low_power), GOOD_B]) == 0
+
+
+def test_choose_without_a_good_candidate_takes_the_greatest_margin():
+    rows = [(2e-9, -1e-9, 10e-9, 0.1e-6), (2.5e-9, -1e-9, 10e-9, 0.9e-6)]
+    assert pick.choose(rows) == 1
+    assert pick.choose(rows[::-1]) == 0
+
+
+def test_choose_refuses_no_candidate_and_no_recovery():
+    with pytest.raises(SizingError, match="no candidates"):
+        pick.choose([])
+    with pytest.raises(SizingError, match="recovery"):
+        pick.choose([(4e-9, 1e-9, -1e-9, 0.1e-6)])
+
+
+def test_least_margins_in_both_orders():
+    margins = {"tt_27c": [3.0, 5.0], "ss_0c": [4.0, 2.0]}
+    assert pick.least_margins(margins, (14e6, 18e6)) == {14e6: 3.0, 18e6: 2.0}
+    assert pick.least_margins(dict(reversed(list(margins.items()))), (14e6, 18e6)) == {14e6: 3.0, 18e6: 2.0}
+    with pytest.raises(SizingError):
+        pick.least_margins({})

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..primitives.mos import MosSize
 from ..tech import passives
-from . import bias, ekv, fit, power, ramp, schmitt, window
+from . import bias, clk2f, ekv, fit, power, ramp, reference, schmitt, window
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "design" / "sizing.toml"
@@ -50,8 +50,51 @@ DFF = {"n": MosSize(NFET, 0.42, 0.35), "p": MosSize(PFET, 0.42, 0.35)}
 CANDIDATES = {
     "i_lim": (0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6),
     "wp": (0.42, 0.84),
-    "xhigh_share": (0.0, 0.1, 0.2, 0.3),
 }
+# The reference: M_1 of the clinv nfet's size, so V_M follows V_GS(M_1); C_s one MIM unit
+REF_UNIT = MosSize(PFET, 0.42, SOURCE_L)
+REF_M1 = MosSize(NFET, 0.42, 0.35)
+REF_PAIR = MosSize(NFET, 0.42, 4.0)
+REF_LOAD = MosSize(PFET, 0.42, 4.0)
+REF_TAIL = MosSize(NFET, 0.42, 4.0)
+REF_LIM_DIODE = MosSize(PFET, 0.42, 1.0)
+REF_PASS_N = MosSize(NFET, 0.42, 0.35)
+REF_PASS_P = MosSize(PFET, 0.42, 0.35)
+REF_RESET = MosSize(NFET, 0.42, 0.35)
+# The hand model's start-up is one nfet of this size; the drawn one (REF_STARTUP_DEVICES) is
+# longer than the device fit reaches.
+REF_STARTUP = MosSize(NFET, 0.42, 4.0)
+REF_CLK = {"n": MosSize(NFET, 0.42, 0.35), "p": MosSize(PFET, 0.42, 0.35)}
+# start-up: eight copies of M_1 (sense_n) against a pfet gated by d1 (sense_p) under a stack of long
+# pfets gated by vss (sense_limit) set su; while su is high, startup pulls vbias down through a
+# stack of long nfets gated by vdd (startup_limit)
+REF_STARTUP_DEVICES = {
+    "sense_n": MosSize(NFET, 0.42, 0.35, 8), "sense_p": MosSize(PFET, 0.42, 4.0),
+    "sense_limit": MosSize(PFET, 0.42, 8.0),
+    "startup": MosSize(NFET, 0.42, 0.35), "startup_limit": MosSize(NFET, 0.42, 8.0),
+}
+REF_STARTUP_STACKS = {"sense_stack": 4, "startup_stack": 3}
+# clk2f: merged events; the pulse is as wide as `stages` long inverters
+CLK2F = {
+    "edge_n": MosSize(NFET, 0.42, 0.35), "edge_p": MosSize(PFET, 0.42, 0.35),
+    "delay_n": MosSize(NFET, 0.42, 1.1), "delay_p": MosSize(PFET, 0.42, 1.1),
+    "gate_n": MosSize(NFET, 0.42, 0.35), "gate_p": MosSize(PFET, 0.84, 0.35),
+    "out_n": MosSize(NFET, 0.42, 0.35), "out_p": MosSize(PFET, 0.84, 0.35),
+}
+CLK2F_STAGES = 3
+FLIPS = 0.5                # flip density of the budget's data (the PRBS's)
+C_S_UNITS = 1
+LOOP_CANDIDATES = {"n_t": (1, 2, 3, 4), "c_h_units": (2, 4, 8), "c_p_units": (10, 20, 30, 40, 60)}
+ZETA_MIN = 0.5             # the loop's damping at every corner and frequency
+RIPPLE_MAX = 0.01          # peak-to-peak I_c ripple over I_c
+SETTLE_MAX = 2e-6          # settling after a 1 us supply ramp, s
+FREQUENCIES = (11e6, 14e6, 16e6, 18e6, 21e6)
+POWER_CORNERS = ("tt_27c", "ff_100c", "fs_100c")
+ACQUIRE_PERIODS = 256      # carrier periods of the acquisition model's runs
+RANGE_FREQUENCIES = (14e6, 16e6, 18e6)
+# Least window margin over 14 to 18 MHz: the analysis's known errors in delta (the Schmitt's delays)
+# and in V_M (the device fit) are each worth 2 to 3 ns of t_M.
+MARGIN_MIN = 3e-9
 
 
 class SizingError(ValueError):
@@ -117,11 +160,13 @@ def schmitt_deltas(table: dict, corners: list[dict], amplitude: float = AMPLITUD
 
 
 def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, table: dict,
-                   delta: float, f: float = F_CARRIER) -> CornerFigures:
-    """Every window figure of one corner (window, ramp, bias)."""
+                   delta: float, f: float = F_CARRIER, point=None) -> CornerFigures:
+    """Every window figure of one corner (window, ramp, bias); `point` (t_M, I_c, V_M, C_tot, i_ref)
+    from the reference under scheme (c), else from bias.t_m."""
     f_lo, f_hi = window.range_limits()
     vdd = corner["vdd"]
-    point = bias.t_m(design, scheme, corner, table, free)
+    if point is None:
+        point = bias.t_m(design, scheme, corner, table, free)
     c = bias.clinv_at(design, corner["name"], table)
     # The ramp: source, switches, ceiling, pedestal.
     p_sw = fit.params(PFET, SWITCH.l, corner["name"], table)
@@ -145,7 +190,11 @@ def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, 
     t_nor = window.gate_delay(C_PH_TR, i_on / 2, vdd)        # two pfets in series: half the drive
     t_setup = 2 * t_inv                                      # DFF set-up: two gate delays (estimate)
     t_d = t_clinv + t_inv + t_nor + t_setup
-    lo, hi = window.bounds(f_lo, f_hi, abs(delta), t_r, t_d)
+    if scheme == "c":
+        # t_M follows the period: the window of f alone
+        lo, hi = window.bounds(f, f, abs(delta), t_r, t_d)
+    else:
+        lo, hi = window.bounds(f_lo, f_hi, abs(delta), t_r, t_d)
     p_reset = fit.params(NFET, RESET.l, corner["name"], table)
     t_reset = point.c_tot * max(halves.stretched - point.v_m / 2, 0.0) / window.on_current(p_reset, RESET.w, vdd)
     vbias_sg = bias.diode_vgs(c.lim, c.wlim, point.i_ref)
@@ -157,42 +206,6 @@ def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, 
                          window.f_low(point.t_m, abs(delta), t_r), window.f_high(point.t_m, abs(delta), t_d),
                          recovery, 0.0, halves.normal, halves.stretched, halves.normal_after_stretched,
                          v_ceil, margin_v)
-
-
-def centre(t_values: list[float], los: list[float], his: list[float]) -> float:
-    """The scale s of every t_M (s = k0 / k) at which the worst lower and worst upper margins are equal."""
-    if not t_values or len(t_values) != len(los) or len(los) != len(his):
-        raise SizingError("centre needs equal lists of t_M and bounds")
-
-    def g(s):
-        return min(s * t - lo for t, lo in zip(t_values, los)) - min(hi - s * t for t, hi in zip(t_values, his))
-
-    lo_s, hi_s = 0.1, 10.0
-    if g(lo_s) > 0 or g(hi_s) < 0:
-        raise SizingError("no scale of t_M balances the window")
-    for _ in range(60):
-        mid = 0.5 * (lo_s + hi_s)
-        if g(mid) < 0:
-            lo_s = mid
-        else:
-            hi_s = mid
-    return 0.5 * (lo_s + hi_s)
-
-
-def evaluate(design: bias.Design, scheme: str, table: dict, corners: list[dict], deltas: dict,
-             centred: bool = True) -> tuple[bias.Design, float, list[CornerFigures]]:
-    """(design, free value, corner rows) of one design; with `centred`, k first centres t_M in the window."""
-    typ = bias.typical(corners)
-    free = bias.calibrate(design, scheme, typ, table)
-    for _ in range(2 if centred else 0):
-        rows = [corner_figures(design, scheme, free, c, table, deltas[c["name"]]) for c in corners]
-        s = centre([r.t_m for r in rows], [r.lo for r in rows], [r.hi for r in rows])
-        design = dataclasses.replace(design, k=design.k / s)
-    rows = [corner_figures(design, scheme, free, c, table, deltas[c["name"]]) for c in corners]
-    t_min = min(r.t_m for r in rows)
-    for r in rows:
-        r.recovery_left = t_min - SLACK - r.recovery
-    return design, free, rows
 
 
 def mirror_units(k: float, step_max: float = STEP_MAX) -> tuple[int, int]:
@@ -217,13 +230,15 @@ def mirror_units(k: float, step_max: float = STEP_MAX) -> tuple[int, int]:
 class Pick:
     """The chosen design and the figures that chose it."""
     design: bias.Design
-    free: float
     rows: list[CornerFigures]
     bias_scheme: str
     input_bias: str
     n_c: int
-    n_r: int
-    tried: list[tuple[float, float, float, float, float]]   # (i_lim, wp, share, worst margin, worst recovery left)
+    n_s: int
+    tried: list[tuple]     # (i_lim, wp, margin over the range, margin at 11 and 21 MHz, recovery left, reference power)
+    loop: reference.Loop | None = None
+    loops_tried: list[tuple] = dataclasses.field(default_factory=list)   # (n_t, C_h, C_P, zeta, ripple, settle)
+    points: list[reference.Point] = dataclasses.field(default_factory=list)
 
 
 def worst(rows: list, key) -> object:
@@ -239,30 +254,135 @@ def pick_input_bias(deltas_all: dict) -> str:
     return min(worst_delta, key=worst_delta.get)
 
 
+def loop_for(n_1: int, n_s: int, n_c: int, n_t: int = 1, c_h_units: int = 4, c_p_units: int = 30) -> reference.Loop:
+    return reference.Loop(REF_UNIT, REF_M1, REF_PAIR, REF_TAIL, REF_STARTUP, n_1, n_s, n_c, n_t,
+                          C_S_UNITS, c_h_units, c_p_units, MIM_UNIT)
+
+
+def size_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: list[dict],
+              f: float = F_CARRIER) -> reference.Loop:
+    """n_1 so that I_1 = I_lim at the typical corner; N_c / N_s so that t_M / T is centred on TARGET
+    over the corners (half-way between the least and greatest), N_c >= 50."""
+    typ = bias.typical(corners)
+    for _ in range(3):
+        point = reference.solve(loop, design, typ, table, f)
+        n_1 = max(1, round(loop.n_s * design.i_ref / point.i_s))
+        loop = dataclasses.replace(loop, n_1=n_1)
+        ratios = [reference.solve(loop, design, c, table, f).ratio for c in corners]
+        mid = 0.5 * (min(ratios) + max(ratios))
+        k = loop.n_c / loop.n_s * mid / clk2f.TARGET
+        n_c, n_s = mirror_units(k)
+        loop = dataclasses.replace(loop, n_c=n_c, n_s=n_s)
+    return loop
+
+
+def rows_c(design: bias.Design, loop: reference.Loop, table: dict, corners: list[dict], deltas: dict,
+           f: float = F_CARRIER) -> tuple[list[CornerFigures], list[reference.Point]]:
+    points = [reference.solve(loop, design, c, table, f) for c in corners]
+    rows = [corner_figures(design, "c", 1.0, c, table, deltas[c["name"]], f=f, point=pt)
+            for c, pt in zip(corners, points)]
+    t_min = min(r.t_m for r in rows)
+    for r in rows:
+        r.recovery_left = t_min - SLACK - r.recovery
+    return rows, points
+
+
+def pick_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: list[dict],
+              candidates: dict = LOOP_CANDIDATES) -> tuple[reference.Loop, list[tuple]]:
+    """The loop filter: of the (n_t, C_h, C_P) that keep zeta >= ZETA_MIN and the ripple under RIPPLE_MAX at
+    every corner and carrier frequency, the one with the least worst power-up settling (then the fewest units)."""
+    best, tried = None, []
+    for n_t in candidates["n_t"]:
+        for c_h in candidates["c_h_units"]:
+            for c_p in candidates["c_p_units"]:
+                trial = size_loop(design, dataclasses.replace(loop, n_t=n_t, c_h_units=c_h, c_p_units=c_p),
+                                  table, corners)
+                zeta, ripple = math.inf, 0.0
+                for c in corners:
+                    for f in FREQUENCIES:
+                        dyn = reference.dynamics(trial, reference.solve(trial, design, c, table, f), c["name"], table)
+                        zeta, ripple = min(zeta, dyn.zeta), max(ripple, dyn.ripple)
+                if zeta < ZETA_MIN or ripple > RIPPLE_MAX:
+                    tried.append((n_t, c_h, c_p, zeta, ripple, None))
+                    continue
+                try:
+                    settle = max(reference.transient(trial, c, table, F_CARRIER, design=design).t_settle
+                                 for c in corners)
+                except reference.ReferenceError:
+                    settle = math.inf
+                tried.append((n_t, c_h, c_p, zeta, ripple, settle))
+                key = (settle, n_t + c_h + c_p)
+                if best is None or key < best[0]:
+                    best = (key, trial)
+    if best is None:
+        raise SizingError("no loop filter keeps the damping and the ripple in bounds at every corner")
+    return best[1], tried
+
+
+def frequency_margins(rows: list[CornerFigures], loop: reference.Loop, design: bias.Design, table: dict,
+                      corners: list[dict], frequencies=FREQUENCIES) -> dict[str, list[float]]:
+    """Per corner, the window margin at each carrier frequency: t_M from the reference's t_M / T at f,
+    the window of f alone with delta, t_r and t_d of 16 MHz."""
+    by_name = {c["name"]: c for c in corners}
+    found = {}
+    for row in rows:
+        margins = []
+        for f in frequencies:
+            x = reference.solve(loop, design, by_name[row.corner], table, f).ratio
+            lo, hi = window.bounds(f, f, abs(row.delta), row.t_r, row.t_d)
+            margins.append(window.margin(x / f, lo, hi))
+        found[row.corner] = margins
+    return found
+
+
+def least_margins(margins: dict[str, list[float]], frequencies=FREQUENCIES) -> dict[float, float]:
+    """The least margin over the corners at each frequency."""
+    if not margins:
+        raise SizingError("no margins to rank")
+    return {f: min(values[k] for values in margins.values()) for k, f in enumerate(frequencies)}
+
+
+def choose(tried: list[tuple]) -> int:
+    """Index of the candidate to take from (margin over the range, margin at the stretch ends, recovery left,
+    reference power) rows: of those with recovery left, MARGIN_MIN over the range and a positive margin at
+    the stretch ends, the least power (then the greater margin); with none, the greatest range margin."""
+    if not tried:
+        raise SizingError("no candidates to choose from")
+    alive = [k for k, (_, _, left, _) in enumerate(tried) if left > 0]
+    if not alive:
+        raise SizingError("no candidate meets the recovery bound at every corner")
+    good = [k for k in alive if tried[k][0] >= MARGIN_MIN and tried[k][1] > 0]
+    if good:
+        return min(good, key=lambda k: (tried[k][3], -tried[k][0]))
+    return max(alive, key=lambda k: tried[k][0])
+
+
 def pick(table: dict, corners: list[dict], deltas_all: dict, candidates: dict = CANDIDATES) -> Pick:
-    """The scheme (b) candidate with the greatest worst-corner margin that meets the recovery bound."""
+    """Scheme (c): I_lim and the clinv pfet by `choose`, t_M / T centred on TARGET by the mirror ratio,
+    then the loop filter."""
     input_bias = pick_input_bias(deltas_all)
     deltas = {name: row[input_bias].delta for name, row in deltas_all.items()}
-    best = None
-    tried = []
+    typ = bias.typical(corners)
+    found, tried = [], []
+    start = loop_for(1, 14, 52)
     for i_lim in candidates["i_lim"]:
         for wp in candidates["wp"]:
-            for share in candidates["xhigh_share"]:
-                design, free, rows = evaluate(design_for(i_lim, wp, share), "b", table, corners, deltas)
-                m = worst(rows, lambda r: r.margin).margin
-                left = worst(rows, lambda r: r.recovery_left).recovery_left
-                tried.append((i_lim, wp, share, m, left))
-                if left <= 0:
-                    continue
-                if best is None or m > best[0] + 1e-12:
-                    best = (m, design, free, rows)
-    if best is None:
-        raise SizingError("no candidate meets the recovery bound at every corner")
-    _, design, free, rows = best
-    n_c, n_r = mirror_units(design.k)
-    design = dataclasses.replace(design, k=n_c / n_r)
-    _, free, rows = evaluate(design, "b", table, corners, deltas, centred=False)
-    return Pick(design, free, rows, "b", input_bias, n_c, n_r, tried)
+            design = design_for(i_lim, wp, 0.0)
+            loop = size_loop(design, start, table, corners)
+            rows, _ = rows_c(design, loop, table, corners, deltas)
+            least = least_margins(frequency_margins(rows, loop, design, table, corners))
+            in_range = min(least[f] for f in RANGE_FREQUENCIES)
+            ends = min(least[FREQUENCIES[0]], least[FREQUENCIES[-1]])
+            left = worst(rows, lambda r: r.recovery_left).recovery_left
+            p_ref = reference.supply_current(reference.solve(loop, design, typ, table, F_CARRIER)) * typ["vdd"]
+            found.append((design, loop))
+            tried.append((i_lim, wp, in_range, ends, left, p_ref))
+    k = choose([t[2:] for t in tried])
+    design, loop = found[k]
+    loop, loops_tried = pick_loop(design, loop, table, corners)
+    design = dataclasses.replace(design, k=loop.n_c / loop.n_s)
+    rows, points = rows_c(design, loop, table, corners, deltas)
+    return Pick(design, rows, "c", input_bias, loop.n_c, loop.n_s, tried, loop, loops_tried, points)
 
 
 def scheme_table(table: dict, corners: list[dict], design: bias.Design, f: float = F_CARRIER) -> dict:
@@ -286,14 +406,43 @@ def scheme_table(table: dict, corners: list[dict], design: bias.Design, f: float
     return found
 
 
-def power_budget(pick_: Pick, table: dict, corner: dict, deltas_all: dict, i_c_scale: float = 1.0) -> list[power.Part]:
-    """The budget at one corner (tt 27 C), by part, against the target of each part."""
+def gate_cap(size: MosSize) -> float:
+    """C_ox W L of all fingers, F."""
+    return passives.gate_cap_per_um2(size.model) * size.w * size.l * size.fingers
+
+
+def clk2f_load() -> float:
+    """The pulse's load in the reference: its clock inverter, the reset and the pass gate, wiring (F)."""
+    return (gate_cap(REF_CLK["n"]) + gate_cap(REF_CLK["p"]) + gate_cap(REF_RESET) + gate_cap(REF_PASS_P)
+            + gate_cap(REF_PASS_N) + 2 * C_WIRE_NET)
+
+
+def clk2f_power(vdd: float, f: float = F_CARRIER, flips: float = FLIPS) -> float:
+    """Switching of the merged source (W): each input edge runs its chain once (input inverter, the
+    long inverters, the delayed inverter and the gate inputs each move once), each event charges and
+    empties the and-or-invert, the output and the pulse's load once; bpsk has 2 - p edges a period,
+    ph_tr 2 p, and there are 2 events a period."""
+    if not 0 <= flips <= 1:
+        raise SizingError(f"flip density {flips} must lie in 0 to 1")
+    pair = {kind: gate_cap(CLK2F[f"{kind}_n"]) + gate_cap(CLK2F[f"{kind}_p"]) for kind in ("edge", "delay", "gate", "out")}
+    chain = (CLK2F_STAGES * pair["delay"] + 2 * pair["edge"] + 4 * pair["gate"] / 2
+             + (CLK2F_STAGES + 2) * C_WIRE_NET)
+    pulse = pair["out"] + 3 * C_WIRE_NET + clk2f_load()
+    edges = (2 - flips) + 2 * flips
+    return power.switching(chain, vdd, edges * f / 2) + power.switching(pulse, vdd, 2 * f)
+
+
+def power_budget(pick_: Pick, table: dict, corner: dict, i_c_scale: float = 1.0,
+                 f: float = F_CARRIER) -> list[power.Part]:
+    """The budget at one corner, by part, against the target of each part."""
     row = next(r for r in pick_.rows if r.corner == corner["name"])
-    vdd, f = corner["vdd"], F_CARRIER
+    point = next(pt for pt in pick_.points if pt.corner == corner["name"])
+    vdd = corner["vdd"]
     i_c = row.i_c * i_c_scale
     cn, cp = passives.gate_cap_per_um2(NFET), passives.gate_cap_per_um2(PFET)
     t_m = row.c_tot * row.v_m / i_c
     if i_c_scale == 1.0:
+        # I_c flows all the time, into C1 or C2
         p_ramp = power.static(vdd, i_c)
         # a clinv holds I_lim from its trip to the reset: in stretched halves (T - t_M), on half of the bits
         clinv_on = power.duty_current(row.i_ref, max(1 / f - t_m, 0.0), 2 / f)
@@ -303,8 +452,7 @@ def power_budget(pick_: Pick, table: dict, corner: dict, deltas_all: dict, i_c_s
         # every half-cycle trips (t_M < T/2): each clinv holds I_lim for T/2 - t_M of each of its halves
         clinv_on = power.duty_current(row.i_ref, max(0.5 / f - t_m, 0.0), 1 / f) * 2
         toggles = 2 * f
-    # reference (b): the V_GS/R core carries I in R and I in M_1; the limiter's diode carries I.
-    p_ref = power.static(vdd, 3 * row.i_ref)
+    p_ref = power.static(vdd, reference.supply_current(point))
     # switching nets at the carrier: bpsk and bpsk_b (switch gates, inv, DFF D), wiring
     c_bpsk = cp * SWITCH.w * SWITCH.l + cn * RESET.w * RESET.l + cn * 0.42 * 0.35 + cp * 0.42 * 0.35 + 2 * C_WIRE_NET
     c_digital = 2 * c_bpsk
@@ -321,7 +469,8 @@ def power_budget(pick_: Pick, table: dict, corner: dict, deltas_all: dict, i_c_s
     p_schmitt = power.static(vdd, 0.1 * i_cross) + power.switching(c_schmitt, vdd, f)
     return [
         power.Part("I_c ramp current", p_ramp, 1.0e-6),
-        power.Part("reference, mirrors, limiter bias", p_ref, 0.4e-6),
+        power.Part("reference, mirrors, start-up, loop filter", p_ref, 0.4e-6),
+        power.Part("clk2f source (no detector, no hold yet)", clk2f_power(vdd, f), 2.0e-6),
         power.Part("Schmitt and its input bias", p_schmitt, 0.6e-6),
         power.Part("current-limited inverters", power.static(vdd, clinv_on), 0.3e-6),
         power.Part("switches, inverters, NOR, DFF (switching)", p_switch, 1.5e-6),
@@ -362,8 +511,6 @@ def _size(size: MosSize) -> str:
 
 def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
     d = pick_.design
-    lengths = d.resistor_um(pick_.free)
-    segments = d.resistor_segments(pick_.free)
     lines = [
         f"{GENERATOR} (from design/device_fit.csv and the kit's models); do not edit",
         "# Sizes in um: w is the width of one finger, l the gate length. Why each was",
@@ -375,7 +522,7 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         "",
         "[clinv]",
         "# n judges the ramp against V_M; p is the inverter's pull-up; lim limits it,",
-        "# its gate vbias mirrored from the bias cell at the limiter current i_lim_na.",
+        "# its gate vlim from the reference at the limiter current i_lim_na (tt 27 C, 16 MHz).",
         f"n = {_size(MosSize(NFET, d.wn, d.ln))}",
         f"p = {_size(MosSize(PFET, d.wp, d.lp))}",
         f"lim = {_size(MosSize(PFET, d.wlim, d.llim))}",
@@ -388,24 +535,15 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
     lines += ["", "[nor2]", f"n = {_size(NOR2['n'])}", f"p = {_size(NOR2['p'])}",
               "", "[dff]", "# falling-edge master-slave: clock inverter, two latches of gates, inverters and feedback",
               f"n = {_size(DFF['n'])}", f"p = {_size(DFF['p'])}"]
+    loop = pick_.loop
+    if loop is None:
+        raise SizingError("the pick has no reference loop to write")
     lines += [
         "",
         "[block]",
-        f'bias_scheme = "{pick_.bias_scheme}"          # V_GS-referenced: I = V_GS(M_1) / R',
+        f'bias_scheme = "{pick_.bias_scheme}"          # I_c from the switched-capacitor reference clocked by clk2f',
         f'input_bias = "{pick_.input_bias}"',
-        f"i_ref_na = {d.i_ref * 1e9:.4g}              # I at tt 27 C: in R, in M_1 and in each clinv limiter",
-        f"r_mohm = {pick_.free / 1e6:.4g}             # R at 27 C, nominal sheet",
-        f"r_high_po_um = {lengths['res_high_po']:.4g}  # body length at w = {d.r_w:g} um by the sheet alone",
-        f"r_xhigh_po_um = {lengths['res_xhigh_po']:.4g}",
-        f"r_high_po_segments = {segments['res_high_po'][0]}  # by the kit's model: "
-        f"{segments['res_high_po'][2] / 1e6:.4g} MOhm at 27 C",
-        f"r_high_po_segment_um = {segments['res_high_po'][1]:g}",
-        f"r_xhigh_po_segments = {segments['res_xhigh_po'][0]}  # {segments['res_xhigh_po'][2] / 1e6:.4g} MOhm",
-        f"r_xhigh_po_segment_um = {segments['res_xhigh_po'][1]:g}",
-        f"r_w = {d.r_w:g}",
-        f"ic_units = {pick_.n_c}                     # I_c mirror: N_c output units over N_r reference units",
-        f"ref_units = {pick_.n_r}",
-        f"source_unit = {_size(MosSize(PFET, 0.42, SOURCE_L))}",
+        f"source_unit = {_size(REF_UNIT)}",
         f"switch = {_size(SWITCH)}",
         f"reset = {_size(RESET)}",
         f"c_units = {d.c_units}                      # MIM units in each of C1 and C2",
@@ -414,28 +552,150 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         f"c_par_ff = {d.c_par * 1e15:.3g}            # estimate until extraction",
         f"c_c_pf = {C_C * 1e12:g}                     # coupling capacitor, top plate on sin",
         "",
+        "[reference]",
+        "# I_s = 2 f C_s V_GS(M_1) into g; I_c = n_c / n_s I_s from the ramp core's source units on vbias;",
+        "# I_lim = I_1 through lim_copy into lim_diode (vlim). clk2f: bpsk's edges merged with ph_tr's falls.",
+        'clk2f_source = "merged"',
+        f"unit = {_size(loop.unit)}",
+        f"m1 = {_size(loop.m1)}",
+        f"lim_copy = {_size(loop.m1)}",
+        f"lim_diode = {_size(REF_LIM_DIODE)}",
+        f"pair = {_size(loop.pair)}",
+        f"load = {_size(REF_LOAD)}",
+        f"tail = {_size(loop.tail)}",
+        f"tail_diode = {_size(loop.tail)}",
+        f"pass_n = {_size(REF_PASS_N)}",
+        f"pass_p = {_size(REF_PASS_P)}",
+        f"reset = {_size(REF_RESET)}",
+        f"clk_n = {_size(REF_CLK['n'])}",
+        f"clk_p = {_size(REF_CLK['p'])}",
     ]
+    lines += [f"{name} = {_size(size)}" for name, size in REF_STARTUP_DEVICES.items()]
+    lines += [f"{name} = {count}" for name, count in REF_STARTUP_STACKS.items()]
+    lines += [
+        f"n_1 = {loop.n_1}                        # units into M_1",
+        f"n_s = {loop.n_s}                        # units into g",
+        f"n_c = {loop.n_c}                        # units of I_c",
+        f"n_t = {loop.n_t}                         # units into the OTA's tail diode",
+        f"c_s_units = {loop.c_s_units}",
+        f"c_h_units = {loop.c_h_units}",
+        f"c_p_units = {loop.c_p_units}                 # C_P from vbias to vdd",
+        f"c_unit_w = {loop.c_unit[0]:g}",
+        f"c_unit_l = {loop.c_unit[1]:g}",
+        "",
+        "[clk2f]",
+        "# merged events: a pulse at each bpsk edge and each ph_tr fall, its width the",
+        "# delay of `stages` long inverters (odd); edge inverts the inputs and the chains' ends",
+    ]
+    lines += [f"{name} = {_size(size)}" for name, size in CLK2F.items()]
+    lines += [f"stages = {CLK2F_STAGES}", ""]
     path.write_text("\n".join(lines))
 
 
-def stretch_verdict(rows: list[CornerFigures]) -> dict:
-    """{"verdict", "why"} of the stretch range: t_M inside its window at every corner."""
-    s_lo, s_hi = window.range_limits(stretch=True)
-    closed = []
-    for r in rows:
-        lo, hi = window.bounds(s_lo, s_hi, abs(r.delta), r.t_r, r.t_d)
-        if not lo < r.t_m < hi:
-            closed.append((r.corner, lo, hi))
-    if not closed:
-        return {"verdict": "met", "why": "t_M inside the stretch window at every corner"}
-    name, lo, hi = closed[0]
-    return {"verdict": "not met",
-            "why": f"{len(closed)} of {len(rows)} corners outside; at {name} t_M must lie in "
-                   f"{lo * 1e9:.1f} to {hi * 1e9:.1f} ns" + (", an empty window: no fixed t_M can" if lo >= hi else "")}
+def band_detector(table: dict, corners: list[dict], amplitudes: tuple[float, ...] = (AMPLITUDE, 1.0),
+                  frequencies: tuple[float, ...] = (11e6, 16e6, 21e6)) -> list[dict]:
+    """Per corner: the Schmitt-replica band (h, centre error about sin's bias under the rc servo), the
+    least cusp overdrive over the amplitudes and frequencies, and the comparator current it needs."""
+    att = schmitt.attenuation(C_C, schmitt.input_capacitance(SCHMITT))
+    found = []
+    for corner in corners:
+        params = functools.partial(fit.params, corner=corner["name"], table=table)
+        trips = schmitt.trip_points(SCHMITT, params, corner["vdd"])
+        p_n = params(NFET, 0.35)
+        worst_cusp, worst_case, h, error = None, None, 0.0, 0.0
+        for a in amplitudes:
+            v_b = schmitt.rc_servo_bias(trips.v_h, trips.v_l, a * att, corner["vdd"])
+            h, error = clk2f.band(trips.v_h, trips.v_l, v_b)
+            for f in frequencies:
+                c = clk2f.cusp(h, error, a * att, f)
+                current = clk2f.comparator_current(c, p_n.n * p_n.ut, corner["vdd"])
+                if worst_cusp is None or current > worst_cusp[1]:
+                    worst_cusp, worst_case = (c, current), (a, f, error)
+        found.append({"corner": corner["name"], "h": h, "error": worst_case[2], "amplitude": worst_case[0],
+                      "f": worst_case[1], "height": worst_cusp[0].height, "duration": worst_cusp[0].duration,
+                      "current": worst_cusp[1]})
+    return found
+
+
+def merged_source(tau_periods: float) -> dict:
+    """The merged source's states at the flip densities of equal, PRBS and alternating data, and its
+    acquisition from I_c = 0 on ACQUIRE_PERIODS alternating bits (the stimulus's preamble) and equal bits."""
+    densities = {"equal": 0.0, "PRBS": 0.5, "alternating": 1.0}
+    rows = []
+    for name, p in densities.items():
+        states = {st.name: st for st in clk2f.states(p)}
+        rows.append({"data": name, "p": p, "window": clk2f.events_per_period(p, clk2f.TARGET),
+                     "stuck_x": states["stuck"].x_eq, "stuck_holds": states["stuck"].holds,
+                     "runaway_x": states["runaway"].x_eq, "runaway_holds": states["runaway"].holds})
+    alternating = [(k + 1) % 2 for k in range(ACQUIRE_PERIODS)]
+    acquisition = {"alternating": clk2f.acquire(alternating, math.inf, tau_periods)[0],
+                   "equal": clk2f.acquire([1] * ACQUIRE_PERIODS, math.inf, tau_periods)[0]}
+    return {"rows": rows, "stuck_density": clk2f.stuck_density(), "acquisition": acquisition,
+            "tau_periods": tau_periods}
+
+
+def reference_figures(pick_: Pick, table: dict, corners: list[dict]) -> dict:
+    """t_M / T at every corner and carrier frequency and at ss/ff crossed with the capacitor corners, the
+    loop's damping, ripple and power-up settling per corner at 16 MHz, and a 16 to 18 MHz step at tt."""
+    loop, design = pick_.loop, pick_.design
+    ratios = {c["name"]: [reference.solve(loop, design, c, table, f).ratio for f in FREQUENCIES] for c in corners}
+    margins = frequency_margins(pick_.rows, loop, design, table, corners)
+    crossed = []
+    for c in corners:
+        if c["name"][:2] not in ("ss", "ff"):
+            continue
+        for cap in ("high", "low"):
+            values = [reference.solve(loop, design, c, table, f, cap=cap).ratio for f in FREQUENCIES]
+            crossed.append((c["name"], cap, min(values), max(values)))
+    loop_rows = []
+    for c, point in zip(corners, pick_.points):
+        dyn = [reference.dynamics(loop, reference.solve(loop, design, c, table, f), c["name"], table) for f in FREQUENCIES]
+        power_up = reference.transient(loop, c, table, F_CARRIER, design=design)
+        loop_rows.append({"corner": c["name"], "v_gs1": point.v_gs1, "v_m": point.v_m,
+                          "v_m_over_v_gs": point.v_m_over_v_gs, "i_s": point.i_s, "i_1": point.i_1,
+                          "i_c": point.i_c, "i_tail": point.i_tail, "ratio": point.ratio,
+                          "zeta": min(d.zeta for d in dyn), "ripple": max(d.ripple for d in dyn),
+                          "tau_g": dyn[FREQUENCIES.index(F_CARRIER)].tau_g,
+                          "settle": power_up.t_settle, "overshoot": power_up.overshoot})
+    typ = bias.typical(corners)
+    step = reference.transient(loop, typ, table, 16e6, 18e6, ramp=0.0, t_end=4e-6, t_step=0.5e-6, design=design)
+    return {"ratios": ratios, "margins": margins, "crossed": crossed, "loop": loop_rows, "step": step,
+            "mirror_step": reference.mirror_step(loop.n_c)}
+
+
+# Carrier periods a cells-configuration run simulates, per bench: (bench, runs, us per run, MHz).
+# The cells' benches today, read from their decks; then the benches the reference and the clk2f
+# source will need.
+PERIODS_NOW = (
+    ("schmitt (duty error, 11 corners)", 11, 41.2, 16.0),
+    ("clinv, inv, nor2, dff (11 corners)", 44, 0.12, 16.0),
+)
+PERIODS_NEW = (
+    ("reference: 1 us supply ramp, 8 us, 11 corners", 11, 8.0, 16.0),
+    ("reference: tt_27c at 11 and 21 MHz", 1, 8.0, 11.0),
+    ("", 1, 8.0, 21.0),
+    ("reference: 16 to 18 MHz step, tt_27c, from a settled start", 1, 4.0, 18.0),
+    ("reference: 100 us supply ramp, slowest corner, clean and start-up fault", 2, 100.0, 16.0),
+    ("clk2f: alternating 40 + PRBS 64 periods from a settled start, 16 MHz, 11 corners", 11, 6.5, 16.0),
+    ("clk2f: 11 and 21 MHz at 400 mV and 1.0 V, tt_27c, ss_0c, ff_100c", 6, 104 / 11.0, 11.0),
+    ("", 6, 104 / 21.0, 21.0),
+    ("clk2f: stuck state entered and left, tt_27c", 1, 8.0, 16.0),
+)
+PERIODS_MAX = 20_000
+
+
+def period_count(rows=PERIODS_NOW + PERIODS_NEW) -> tuple[list[tuple[str, int, int]], int]:
+    """(bench, runs, carrier periods) per row and the total; a run's periods round up."""
+    found = []
+    for name, runs, us, mhz in rows:
+        if runs < 1 or not us > 0 or not mhz > 0:
+            raise SizingError(f"period count: {name!r} needs runs >= 1 and a positive time and frequency")
+        found.append((name, runs, runs * math.ceil(us * mhz - 1e-9)))
+    return found, sum(n for _, _, n in found)
 
 
 def main(argv: list[str] | None = None) -> int:
-    from . import report
+    from . import report, second
     parser = argparse.ArgumentParser(prog="python3 -m osslinkcells.analysis.pick",
                                      description="Pick the sizes; write design/sizing.toml and doc/analysis.md.")
     parser.add_argument("--sizing", type=Path, default=SIZING)
@@ -443,24 +703,36 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     table = fit.load()
     corners = fit.corners()
-    typ = bias.typical(corners)
     print("analysis: Schmitt trip points and delta per corner", flush=True)
     deltas_all = schmitt_deltas(table, corners)
-    print("analysis: picking I_lim, clinv pfet and resistor mix", flush=True)
+    print("analysis: picking I_lim, the clinv pfet, the mirror and the loop filter", flush=True)
     chosen = pick(table, corners, deltas_all)
     schemes = scheme_table(table, corners, chosen.design)
-    budget = power_budget(chosen, table, typ, deltas_all)
-    faulted = power_budget(chosen, table, typ, deltas_all, i_c_scale=4.0)
+    by_name = {c["name"]: c for c in corners}
+    budgets = {name: power_budget(chosen, table, by_name[name]) for name in POWER_CORNERS}
+    faulted = power_budget(chosen, table, bias.typical(corners), i_c_scale=4.0)
     amplitudes = {}
     for row in chosen.rows:
-        corner = next(c for c in corners if c["name"] == row.corner)
+        corner = by_name[row.corner]
         params = functools.partial(fit.params, corner=row.corner, table=table)
         trips = schmitt.trip_points(SCHMITT, params, corner["vdd"])
         amplitudes[row.corner] = least_amplitude(row, trips, chosen.input_bias, corner["vdd"])
+    print("analysis: the reference's figures and the clk2f sources", flush=True)
+    figures = reference_figures(chosen, table, corners)
+    tau = max(r["settle"] for r in figures["loop"]) * F_CARRIER / 3
+    found = {"schemes": schemes, "deltas": deltas_all, "budgets": budgets, "faulted": faulted,
+             "amplitudes": amplitudes, "reference": figures,
+             "band": band_detector(table, corners), "merged": merged_source(max(tau, 1.0)),
+             "periods": period_count(), "clk2f_power_alternating": clk2f_power(1.0, F_CARRIER, 1.0)}
     write_sizing(chosen, args.sizing)
-    report.write(args.report, chosen, schemes, deltas_all, budget, faulted, amplitudes,
-                 stretch_verdict(chosen.rows), GENERATOR)
+    found["second"] = second.compare(chosen, figures, table, corners, args.sizing, tau_periods=found["merged"]["tau_periods"],
+                                     clk2f_power=found["clk2f_power_alternating"])
+    report.write(args.report, chosen, found, GENERATOR)
     print(f"analysis: wrote {args.sizing} and {args.report}")
+    if second.stale(found["second"]):
+        print("analysis: the second simulations ran on another sizing: run `make second`, then `make analysis`",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -23,16 +23,14 @@ Sized on random data, which gives bpsk 0.75 cycles per T on average, for
 t_M = 0.71T (44.5 ns at 16 MHz), a sustained 0101 payload (0.5 cycles per T)
 sets t_M = 0.71T * 0.75/0.5 = 1.07T: no stretched half trips and data freezes.
 
-Rule: C_s is switched at a rate that phase flips do not change. The rectified
-carrier has one pulse every half-cycle whatever the phase, since a flip lands
-on a whole period, so switched from it
+Rule: C_s is switched at a rate that phase flips do not change: one pulse
+every half-cycle whatever the phase (a flip lands on a whole period), so
 
     f_sw = 2f,   t_M = K * T/2   on any data,
 
-and K = 1.42 puts t_M at 0.71T. K stays a ratio of matched MIM units (C_par
-included, design review, R5) times V_M/V over one supply. The detector of the
-rectified carrier must still give a pulse at a flip, where the carrier dips
-between two half-cycles of the same sign; the hand analysis shows it.
+and K = 1.4 puts t_M at 0.70T. K stays a ratio of matched MIM units (C_par
+included, design review, R5) times V_M/V over one supply. Where the pulses
+come from: clk2f source, below.
 
 Benches the rule needs (rows of the bias cell; pending until built): I_c
 settled on all-equal data and on alternating data, each at 14, 16 and
@@ -147,23 +145,79 @@ label, or if the GDS is missing, unreadable or has no single top cell.
 `centroid check: PASS ...` and exits 0, or a line `centroid check: FAIL ...`
 per problem and exits 1 (2 for a wrong command line).
 
+## clk2f source: merged events
+
+The rule above needs one clk2f pulse every carrier half-cycle whatever the
+data. We take it from events the block already has: a pulse at each bpsk edge
+and at each fall of ph_tr. A normal half starts at a bpsk edge; a stretched
+half (a flip) has no edge at its middle, but its ramp trips once and ph_tr
+falls. So while T/2 < t_M < T, every period holds exactly two events on any
+data, and the reference sees 2f.
+
+- Outside that window the event rate follows the data. With t_M > T the
+  stretched halves do not trip and a period holds 2 - p events (p flips a
+  period): on data with p > 0.6 (alternating bits) I_c settles low enough to
+  keep t_M > T, the stuck state. With t_M < T/2 every half trips and a period
+  holds 4 - 2p events: on data with p < 0.6 I_c settles high enough to keep
+  t_M < T/2, the runaway.
+- So the reference starts from zero current and approaches its value from
+  below (the runaway must never be entered), and the block needs a run of
+  equal bits (or any data with p < 0.6) at power-up to leave the stuck state:
+  the alternating preamble alone holds it.
+- The band detector (two comparators on sin at the Schmitt's trip points) was
+  the other candidate. A flip's cusp passes its threshold by h - |e| for a few
+  ns, and a comparator that resolves that within the budget would need more
+  current than the budget holds at the worst corner (the hand analysis
+  report, section clk2f source). The merged source needs no comparator.
+
+## Reference: loop and start-up
+
+I_s = 2 f C_s V_GS(M_1) / (1 - C_s / (2 (C_s + C_h))): C_s, one MIM unit of
+the ramp's array, is emptied during each clk2f pulse and shared with C_h on g
+between pulses; pfet mirror units on vbias feed M_1 (N_1), g (N_s), the
+OTA's tail diode (N_t) and the ramps (N_c). The OTA integrates V_g - V_GS(M_1)
+onto vbias, which holds C_P and the gates of every unit. M_1 is the clinv
+nfet's size, so V_M follows V_GS(M_1), and C_tot / C_s is a ratio of units of
+one MIM, so t_M / T holds over corners and carrier frequency.
+
+- The loop's damping, its ripple and its power-up settling pull against each
+  other: the OTA's gm over vbias's capacitance sets both the damping and the
+  slew from the start-up's release to the settled current. The pick takes the
+  least settling among the loops with zeta >= 0.5 and ripple <= 1 % at every
+  corner and carrier frequency.
+- The mirror units' gates load vbias: about 4.6 fF each at 12.7 nA for a
+  0.42/4 pfet (ngspice operating point at tt 27 C), so the ~95 units outweigh
+  a C_P of ten MIM units.
+- The start-up: eight copies of M_1 on d1 pull su down against a pfet gated
+  by d1 under a stack of long pfets gated by vss; while su is high, a small
+  nfet pulls vbias down through a stack of long nfets gated by vdd. It lets go
+  below the least I_1, the one at 11 MHz, so the loop approaches from below;
+  the pull is weak so d1 keeps up with vbias. Its trip moves with vdd, so it
+  lets go during a slow supply ramp.
+- What is wrong with it (the hand analysis report, Second simulations, and
+  signoff/pending): after a low release the OTA's tail current, a share of
+  the loop's own current, must slew vbias's capacitance over a 3 to 8 times
+  rise in current, and that takes several microseconds, not 2. The next
+  design needs a release threshold that does not follow vdd and an OTA that
+  slews fast far from lock and stays weak near it.
+
 ## Sizing pick
 
-`python3 -m osslinkcells.analysis.pick` (`make analysis`) picks the bias
-scheme, I_c, C, the limiter current, the Schmitt sizes and the input bias from
-the hand analysis, and writes design/sizing.toml and the hand analysis report.
-The rules, in order:
+`python3 -m osslinkcells.analysis.pick` (`make analysis`) picks I_c, C, the
+limiter current, the mirror and the reference's loop, the Schmitt sizes and
+the input bias from the hand analysis, and writes design/sizing.toml and the
+hand analysis report. The rules, in order:
 
-1. Scheme: the one of (a), (b), (c) whose t_M spread over the eleven corners
-   is least, among those that can be built from this library's primitives now
-   (a and b); (c) is reported, and stands as the only route to the stretch
-   range (Bias scheme (c), above).
+1. Scheme: (c). The report keeps the t_M spread of (a), (b) and (c) over the
+   eleven corners and the resistor and capacitor crossings; (b) leaves the
+   window at those crossings, and only (c) can hold the stretch range.
 2. Input bias: the one of fixed, replica, rc_servo whose worst |delta| over
    the corners is least and draws no static current (the integrating servo
    needs an amplifier the library does not have; reported, not picked).
-3. I_lim, the clinv pfet width and the resistor's res_xhigh_po share: the
-   candidate with the greatest worst-corner window margin at 14 and 18 MHz,
-   with the recovery bound met at every corner; k (= I_c / I) then centres
-   t_M in the window (the worst-corner margins made equal).
-4. k is built as a mirror of N_c output units over N_r reference units with
-   N_c >= 50, so one step of N_c moves t_M by at most 2 %.
+3. I_lim and the clinv pfet width: the candidate with the greatest
+   worst-corner window margin at 16 MHz, with the recovery bound met at every
+   corner. N_1 makes I_1 = I_lim at tt 27 C.
+4. N_c / N_s centres t_M / T on 0.70 over the corners (half-way between the
+   least and the greatest), with N_c >= 50, so one unit of N_c moves t_M by
+   at most 2 %.
+5. The loop (N_t, C_h, C_P): Reference: loop and start-up, above.
