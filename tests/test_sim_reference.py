@@ -14,8 +14,11 @@ RECORD = (CASES / "reference_record.txt").read_text()
 def test_every_figure():
     figures = sim_reference.parse(RECORD)
     assert set(figures) == set(sim_reference.FIGURES)
-    assert figures["i_c_na"] == pytest.approx(559.3814)
-    assert figures["t_settle_us"] == pytest.approx(5.318945)
+    assert figures["i_c_na"] == pytest.approx(559.411)
+    assert figures["t_settle_us"] == pytest.approx(6.975195)
+    # the units' own current ripples far less than the pin current
+    assert figures["ripple_pct"] == pytest.approx(0.1165941)
+    assert figures["ripple_pin_pct"] == pytest.approx(3.053658)
 
 
 def test_missing_figure_raises():
@@ -26,7 +29,7 @@ def test_missing_figure_raises():
 
 @pytest.mark.parametrize("value", ["nan", "6.6e-07x", "", "inf"])
 def test_garbled_figure_raises(value):
-    text = RECORD.replace("i_c_na = 5.593814e+02", f"i_c_na = {value}")
+    text = RECORD.replace("i_c_na = 5.594110e+02", f"i_c_na = {value}")
     with pytest.raises(sim_reference.ReferenceError, match="i_c_na"):
         sim_reference.parse(text)
 

@@ -23,7 +23,7 @@ vic c 0 0.5
 * I_1 as vbias sets it: one unit into 0 V, times n_1
 {{ mos("XUR", "r", "vbias", "vdd", "vdd", unit) }}
 vir r 0 0
-.save v(vdd) v(vbias) v(xref.g) v(xref.d1) v(xref.su) i(vic) i(vref) i(vir) {{ su_currents|join(" ") }}
+.save v(vdd) v(vbias) v(xref.g) v(xref.d1) v(xref.su) i(vic) i(vref) i(vir) @m.xuc.msky130_fd_pr__pfet_01v8_lvt[id] {{ su_currents|join(" ") }}
 
 .control
 set num_threads=1
@@ -40,8 +40,15 @@ meas tran iref_avg avg i(vref) from={{ "%.9g"|format(window) }} to={{ "%.9g"|for
 meas tran g_avg avg v(xref.g) from={{ "%.9g"|format(window) }} to={{ "%.9g"|format(stop) }}
 meas tran d1_avg avg v(xref.d1) from={{ "%.9g"|format(window) }} to={{ "%.9g"|format(stop) }}
 meas tran vbias_avg avg v(vbias) from={{ "%.9g"|format(window) }} to={{ "%.9g"|format(stop) }}
+* ripple: the units' own drain current; vic's also carries their gate-drain
+* capacitance's displacement current at each clk2f edge, which charges no ramp
+let ich = abs(@m.xuc.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran ich_avg avg ich from={{ "%.9g"|format(window) }} to={{ "%.9g"|format(stop) }}
+meas tran ich_max max ich from={{ "%.9g"|format(window) }} to={{ "%.9g"|format(stop) }}
+meas tran ich_min min ich from={{ "%.9g"|format(window) }} to={{ "%.9g"|format(stop) }}
 let i_c_na = ic_avg * 1e9
-let ripple_pct = (ic_max - ic_min) / ic_avg * 100
+let ripple_pct = (ich_max - ich_min) / ich_avg * 100
+let ripple_pin_pct = (ic_max - ic_min) / ic_avg * 100
 let i_c_drift_pct = (ic_avg / ic_early - 1) * 100
 let i_ref_ua = iref_avg * 1e6
 let v_g = g_avg
@@ -78,6 +85,7 @@ end
 print t_end_us
 print i_c_na
 print ripple_pct
+print ripple_pin_pct
 print i_c_drift_pct
 print i_ref_ua
 print v_g

@@ -136,7 +136,7 @@ def reference_rows(pick_, figures: dict, table: dict, corners: list[dict], resul
     # ripple
     dyn = reference.dynamics(loop, point, typ["name"], table)
     got = figure(sim, "ripple_pct") / 100
-    rows.append(Row("I_c ripple, peak to peak (%)", f"{typ['name']}, 16 MHz", f"{dyn.ripple * 100:.2f}", f"{got * 100:.2f}",
+    rows.append(Row("I_c ripple, peak to peak, the units' own current (%)", f"{typ['name']}, 16 MHz", f"{dyn.ripple * 100:.2f}", f"{got * 100:.2f}",
                     "factor 1.5", verdict(within_factor(dyn.ripple, got, 1.5), fresh), run))
     # the reference's own current
     predicted = reference.supply_current(point)

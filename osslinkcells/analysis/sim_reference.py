@@ -25,7 +25,7 @@ BENCH = ROOT / "benches" / "analysis"
 RUN = ROOT / "build" / "second" / "reference"
 LIMITS = ROOT / "signoff" / "bpsk_demod.limits.toml"
 
-FIGURES = ("t_end_us", "i_c_na", "ripple_pct", "i_c_drift_pct", "i_ref_ua", "v_g", "v_d1", "v_vbias",
+FIGURES = ("t_end_us", "i_c_na", "ripple_pct", "ripple_pin_pct", "i_c_drift_pct", "i_ref_ua", "v_g", "v_d1", "v_vbias",
            "overshoot_pct", "t_settle_us", "i_su_na", "t_release_us", "i1_release_na", "release_pct", "off_pct")
 COMMAND = "python3 -m osslinkcells.analysis.sim_reference"
 RUN_KEYS = {"command": str, "commit": str, "dirty": bool, "sizing_sha256": str, "kit": str}
