@@ -306,6 +306,8 @@ def main(argv: list[str] | None = None) -> None:
                    "f_after": case.f_after_mhz * 1e6 if case.f_after_mhz else None}
         return simulate(table[case.corner], case.f_mhz * 1e6, args.out, args.sizing, **options)
 
+    # the tree as the runs start: a results file written meanwhile is no change to the code that ran
+    commit, dirty = git_state() if args.write else ("", False)
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(launch, jobs))
     for case, figures in zip(jobs, results):
@@ -313,7 +315,6 @@ def main(argv: list[str] | None = None) -> None:
         print(f"{case.corner} {case.f_mhz:g}{step} MHz, ramp {case.ramp_us:g} us: "
               + " ".join(f"{key} = {value:.4g}" for key, value in figures.items()))
     if args.write:
-        commit, dirty = git_state()
         command = f"{COMMAND} --write {args.write} (sizing {args.sizing}, limits {args.limits})"
         run = {"command": command, "commit": commit, "dirty": dirty, "sizing_sha256": sha256(args.sizing),
                "kit": str(kit_path())}

@@ -692,6 +692,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--write", type=Path, help="write the results file here")
     args = parser.parse_args(argv)
+    # the tree as the runs start: a results file written meanwhile is no change to the code that ran
+    commit, dirty = git_state() if args.write else ("", False)
     if not 1 <= args.jobs <= JOBS:
         parser.error(f"--jobs must be 1 to {JOBS}")
     chosen = [c for c in cases() if not args.case or c.name in args.case]
@@ -735,7 +737,6 @@ def main(argv: list[str] | None = None) -> int:
     periods = sum(c.periods for c in chosen)
     print(f"periods_simulated = {periods:g}")
     if args.write:
-        commit, dirty = git_state()
         run = {"command": " ".join([COMMAND, *argv]), "commit": commit, "dirty": dirty,
                "sizing": str(args.sizing), "sizing_sha256": hashlib.sha256(args.sizing.read_bytes()).hexdigest(),
                "kit": str(layers.kit_root()), "corner": f"{CORNER}_{TEMP}c", "reference": args.reference,
