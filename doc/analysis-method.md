@@ -236,9 +236,9 @@ plan, R6):
         V_GS1(I) - V_GS2(I, V_SB = I R) = I R,  I about n U_T ln(K) / R
     (b) V_GS-referenced, M_1 of the clinv nfet's own size over R, its drain near vdd/2:
         I = V_GS1(I) / R,  so V_M follows V_GS1 and t_M = R C_tot (V_M / V_GS1) / k
-    (c) frequency-tracking, I_c = C_s V_ref f_sw with V_ref a V_GS replica of the
-        clinv nfet at I_lim and f_sw = 2 f from the rectified carrier:
-        t_M = (C_tot / C_s) (V_M / V_ref) / (2 f)
+    (c) frequency-tracking, I_c = k C_s V_GS1 f_sw with M_1 of the clinv nfet's size
+        at I_lim and f_sw = 2 f from clk2f:
+        t_M = (C_tot / C_s) (V_M / V_GS1) / (2 k f)
 
 In (a) and (b) I_c = k I and I_lim = I. Each scheme is calibrated at the
 typical corner (tt, 27 C) to the same t_M, so their spreads compare: R for (a)
@@ -255,12 +255,43 @@ corner's poly width moves the resistor's effective width. The resistor is
 sized in whole segments of the kit's model, not by the sheet alone, which
 reads res_high_po 12 to 18 % low at W = 0.35 um and would move t_M as much.
 
+## Reference of scheme (c)
+
+The settled loop: I_s = G V_GS1(I_1) with G = 2 f C_s / (1 - C_s / (2 (C_s +
+C_h))) (C_s empties at each clk2f pulse and shares with C_h on g) and
+I_1 = N_1 / N_s I_s, solved by bisection; I_c = N_c / N_s I_s, I_lim = I_1,
+the OTA's tail N_t / N_s I_s, and t_M / T = C_tot V_M f / I_c.
+
+The loop's small signal: the OTA (gm = I_tail / (2 n U_T)) integrates onto
+vbias, which holds C_P and each unit's gate, C_ox W L (n - 1) / n in weak
+inversion (4.6 fF for a 0.42/4 pfet at 12.7 nA in an ngspice operating
+point at tt 27 C); g is a pole at (C_s + C_h) / G. K = gm g_mu N_s / (G
+C_vbias) and zeta = 1 / (2 sqrt(K tau_g)). The ripple is the OTA's
+I_tail tanh(v / (2 n U_T)) integrated over the half event interval in which
+g's sawtooth (peak to peak V_g C_s / (C_s + C_h)) lies above its mean.
+
+Power-up and frequency steps: an Euler run of the averaged loop in 2 ns steps,
+vdd from 0 over 1 us with every node at 0 and the start-up's pull on until
+I_1 reaches a share of the 11 MHz I_1 (the transistor sketch's release, as its
+stacks are longer than the device fit reaches). Settled: I_c within 5 % of
+the solved point for good.
+
+The merged clk2f source is counted period by period (analysis/clk2f.py): a
+normal half has one bpsk edge, a stretched half none, and a half trips when
+t_M lies inside it; the reference follows the event rate as a first-order
+lag. The band detector is judged by the comparator current that resolves a
+flip's cusp: I = n U_T C vdd / (height duration) for 5 fF, the cusp passing
+the nearer threshold by h - |e| for 2 (h - |e|) / (A omega).
+
 ## Power
 
-The budget at the typical corner, by part, each against its target:
+The budget at tt 27 C, ff 100 C and fs 100 C, by part, each against its target:
 
 - ramp: vdd I_c while the ramp stays below its ceiling;
-- reference of scheme (b): vdd 3 I (I in R, in M_1 and in the limiter's diode);
+- reference of scheme (c): vdd (I_1 + I_s + I_lim + 2 I_tail), at the solved point;
+- clk2f source: switching of C_ox W L of each gate its nets drive, each input
+  edge running its chain once and each event charging the pulse's load once
+  (bpsk 2 - p edges, ph_tr 2 p, 2 events a period; p = 0.5);
 - clinvs: vdd I_lim for the time each input is above V_M, from its trip to
   its reset: in stretched halves (T - t_M), on half the bits;
 - switching: C_net vdd^2 f_net for each toggling net, bpsk and bpsk_b at the
@@ -306,18 +337,17 @@ The pick follows the rules of the Design notes, section Sizing pick:
    at 400 mV at vin through C_c onto C_sin.
 2. The input bias: fixed or rc_servo, whichever has the least worst |delta|;
    neither draws a static current.
-3. Every candidate of I_lim, clinv pfet width and res_xhigh_po share, on
-   scheme (b). For each, k is set so that t_M sits in the middle of the
-   worst-corner window: the scale s of every t_M at which the worst lower
-   margin min_i(s t_i - lo_i) equals the worst upper margin
-   min_i(hi_i - s t_i). Their difference rises with s, so we bisect on it
-   over 0.1 to 10; two passes, since t_d and t_r move with k. Of the
-   candidates that meet the recovery bound at every corner we keep the one
-   with the greatest worst-corner margin.
-4. k is built as a mirror of N_c output units over N_r reference units, N_c
-   large enough that one step moves I_c, so t_M, by at most 2 %, and N_r the
-   least that lands within 1 % of k; the corners are then evaluated again at
-   k = N_c / N_r, not centred.
+3. Every candidate of I_lim and clinv pfet width. For each, N_1 sets I_1 = I_lim
+   at tt 27 C and N_c / N_s centres t_M / T on 0.70 (half-way between the
+   least and greatest over the corners at 16 MHz), N_c >= 50 so that one unit
+   moves t_M by at most 2 %. The window margin at each carrier frequency f
+   takes t_M = (t_M / T) / f against the window of f alone, with delta, t_r
+   and t_d of 16 MHz. Of the candidates with recovery left at every corner, a
+   least margin of 3 ns over 14 to 18 MHz and a positive one at 11 and 21 MHz,
+   we keep the one whose reference draws least at tt 27 C; with none, the
+   greatest margin.
+4. The loop filter (N_t, C_h, C_P) over a grid: of those with zeta >= 0.5 and
+   ripple <= 1 % at every corner and 11 to 21 MHz, the least worst settling.
 
 Within each corner the ramp's switch levels are read at out = the normal
 peak (V_floor) and near the top (V_switch), the ceiling takes the source's
