@@ -18,6 +18,12 @@ Command: `git clone /work/main ci-main && cd ci-main && HOME=$(mktemp -d) bash .
 | 85ecbe2 | 334 s | 601 passed in 40.0 s | 67 s, SIGNOFF PASS (5 cells) | 0 s, SIGNOFF OPEN |
 | 85244f4 | 450 s | 669 passed in 47.1 s | 62 s, SIGNOFF PASS (5 cells) | 0 s, SIGNOFF OPEN |
 | b285558 | 703 s | 685 passed in 104.3 s | 114 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
+| 55eba72 | 845 s | 865 passed in 131.5 s | 129 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
+
+At 55eba72 signoff/primitives.toml took 500 s (SIGNOFF PASS). The clinv bench
+now runs at I_lim = 150 nA, the scheme (c) pick: V_M 0.365 (sf_100c) to
+0.565 V and recovery 10.7 to 14.6 ns (fs_100c), against 0.18 to 0.89 V and
+55 ns.
 
 At b285558 signoff/primitives.toml took 428 s in CI (SIGNOFF PASS, both
 faults caught). The machine ran slower that day, not the change: in a clone at
