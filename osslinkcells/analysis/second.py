@@ -110,7 +110,6 @@ def reference_rows(pick_, figures: dict, table: dict, corners: list[dict], resul
                    sizing: Path | str) -> list[Row]:
     loop, design = pick_.loop, pick_.design
     run, fresh = run_name(results, sizing)
-    by_name = {c["name"]: c for c in corners}
     rows = []
     # I_c per corner at 16 MHz
     for c in corners:
@@ -161,7 +160,6 @@ def reference_rows(pick_, figures: dict, table: dict, corners: list[dict], resul
     predicted = figures["step"].t_settle
     rows.append(Row("settling after a 16 to 18 MHz step (us)", typ["name"], f"{predicted * 1e6:.2f}", f"{got * 1e6:.2f}",
                     "factor 1.5", verdict(predicted > 0 and got > 0 and within_factor(predicted, got, 1.5), fresh), run))
-    del by_name
     return rows
 
 
