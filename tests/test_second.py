@@ -33,6 +33,20 @@ def test_load_refuses_a_missing_or_garbled_file(name, message):
         second.load(CASES / name)
 
 
+def test_the_committed_results_pass_their_producers_readers():
+    from osslinkcells.analysis import sim_reference, sim_tracking
+    found = second.load_checked(second.REFERENCE, sim_reference.read_results, sim_reference.ReferenceError)
+    assert found["cases"]
+    found = second.load_checked(second.TRACKING, sim_tracking.read_results, sim_tracking.TrackingError)
+    assert found["cases"]
+
+
+def test_a_file_the_producer_did_not_write_fails_its_reader():
+    from osslinkcells.analysis import sim_reference
+    with pytest.raises(SecondError, match="second_results"):
+        second.load_checked(CASES / "second_results.toml", sim_reference.read_results, sim_reference.ReferenceError)
+
+
 def test_case_picks_exactly_one(results):
     # f_after_mhz None: the key is absent, so the step case does not match
     assert second.case(results, corner="tt_27c", f_mhz=16.0, f_after_mhz=None)["i_c_na"] == 600.0

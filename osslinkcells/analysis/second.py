@@ -59,6 +59,15 @@ def load(path: Path | str) -> dict:
     return {"run": run, "cases": cases, "path": path}
 
 
+def load_checked(path: Path | str, reader, error: type[Exception]) -> dict:
+    """`load`, after the producer's own reader has checked every figure of the file."""
+    try:
+        reader(path)
+    except error as found:
+        raise SecondError(f"{path}: {found}") from found
+    return load(path)
+
+
 def case(results: dict, **match) -> dict:
     """The one case whose keys equal `match` (a value None: the key absent); none or several raise."""
     found = [c for c in results["cases"] if all(c.get(k) == v for k, v in match.items())]
@@ -214,8 +223,11 @@ def compare(pick_, figures: dict, table: dict, corners: list[dict], sizing: Path
             reference_path: Path | str = REFERENCE, tracking_path: Path | str = TRACKING,
             tau_periods: float = 16.0, clk2f_power: float = 1e-6) -> list[Row]:
     """Every second simulation's rows: the reference's runs, then the clk2f source's."""
-    rows = reference_rows(pick_, figures, table, corners, load(reference_path), sizing)
-    rows += tracking_rows(pick_, table, corners, load(tracking_path), sizing, tau_periods, clk2f_power)
+    from . import sim_reference, sim_tracking
+    reference_results = load_checked(reference_path, sim_reference.read_results, sim_reference.ReferenceError)
+    tracking_results = load_checked(tracking_path, sim_tracking.read_results, sim_tracking.TrackingError)
+    rows = reference_rows(pick_, figures, table, corners, reference_results, sizing)
+    rows += tracking_rows(pick_, table, corners, tracking_results, sizing, tau_periods, clk2f_power)
     return rows
 
 

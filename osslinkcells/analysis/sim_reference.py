@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import dataclasses
 import hashlib
-import json
 import math
 import os
 import re
@@ -191,15 +190,10 @@ def cases(names: list[str], typical: str = "tt_27c") -> list[Case]:
 
 
 def _toml_value(value) -> str:
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, float):
-        if not math.isfinite(value):
-            raise ReferenceError(f"a results figure is not finite: {value!r}")
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    raise ReferenceError(f"a results value of type {type(value).__name__}: {value!r}")
+    try:
+        return sim_tracking._toml_value(value)
+    except sim_tracking.TrackingError as error:
+        raise ReferenceError(str(error)) from error
 
 
 def results_text(run: dict, found: list[tuple[Case, dict]], command: str) -> str:
