@@ -20,6 +20,7 @@ Command: `git clone /work/main ci-main && cd ci-main && HOME=$(mktemp -d) bash .
 | b285558 | 703 s | 685 passed in 104.3 s | 114 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
 | 55eba72 | 845 s | 865 passed in 131.5 s | 129 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
 | ec0d729 | 729 s | 865 passed in 121.9 s | 110 s, SIGNOFF PASS (5 cells) | 0 s, SIGNOFF OPEN |
+| 0a5935d | 685 s | 867 passed in 87.5 s | 101 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
 
 At 55eba72 signoff/primitives.toml took 500 s (SIGNOFF PASS). The clinv bench
 now runs at I_lim = 150 nA, the scheme (c) pick: V_M 0.365 (sf_100c) to
