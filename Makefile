@@ -23,11 +23,16 @@ fit: install
 analysis: fit
 	$(PYTHON) -m osslinkcells.analysis.pick
 
-# Second simulations of the analysis: schematic runs of the reference and the
-# clk2f source on the committed sizing; the report reads their results files.
+# Second simulations of the analysis: schematic runs of the reference, the clk2f
+# source, the cell benches and the link bench on a stand-in, on the committed
+# sizing; the report reads their results files.
 second: install
 	$(PYTHON) -m osslinkcells.analysis.sim_reference --write design/second/reference.toml
 	$(PYTHON) -m osslinkcells.analysis.sim_tracking --write design/second/tracking.toml
+	$(PYTHON) -m osslinkcells.analysis.sim_cells --write design/second/cells.toml
+	$(PYTHON) -m osslinkcells.analysis.sim_link --write design/second/link.toml
+	$(PYTHON) -m osslinkcells.analysis.sim_hold --write design/second/hold.toml
+	$(PYTHON) -m osslinkcells.analysis.sim_ramp --write design/second/ramp.toml
 
 # netlists and gds run the package from this folder (python3 -m from the root),
 # never installing it: a fault's build runs them in a copy of the project.

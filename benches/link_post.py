@@ -56,24 +56,41 @@ def intervals(t: np.ndarray, v: np.ndarray, level: float, high: bool, start: flo
     return out
 
 
-def margin_mv(rec: dict, t_per: float, vdd: float, start: float, stop: float) -> float:
-    """The least decision margin over both ramps (mV); PostError if a clinv never trips."""
+RAMPS = (("out_1", "j_1", True), ("out_2", "j_2", False))   # ramp, its clinv output, charging while bpsk is high
+
+
+def ramp_levels(rec: dict, t_per: float, vdd: float, start: float, stop: float) -> dict[str, dict]:
+    """Per ramp: its in-run V_M and the peaks of its normal and stretched halves (V), over the
+    whole halves of bpsk in [start, stop]; PostError if a clinv never trips."""
     t, half = rec["time"], vdd / 2
-    worst = None
-    for ramp, trip, high in (("out_1", "j_1", True), ("out_2", "j_2", False)):
+    found = {}
+    for ramp, trip, high in RAMPS:
         trips = crossings(t, rec[trip], half, True)
         trips = trips[(trips >= start) & (trips <= stop)]
         if len(trips) == 0:
             raise PostError(f"{trip} never fell in the pattern: no V_M for {ramp}")
-        v_m = float(np.median(np.interp(trips, t, rec[ramp])))
-        for b, e in intervals(t, rec["bpsk"], half, high, start, stop):
-            mask = (t >= b) & (t <= e)
-            peak = float(rec[ramp][mask].max())
-            side = (peak - v_m) if (e - b) > 0.75 * t_per else (v_m - peak)
-            worst = side if worst is None else min(worst, side)
-    if worst is None:
-        raise PostError("no whole half-cycle of bpsk in the pattern")
-    return worst * 1e3
+        peaks = {"normal": [], "stretched": []}
+        try:
+            v_m = protocol.in_run_v_m(np.interp(trips, t, rec[ramp]))
+            for b, e in intervals(t, rec["bpsk"], half, high, start, stop):
+                mask = (t >= b) & (t <= e)
+                peaks[protocol.half_kind((e - b) / t_per)].append(float(rec[ramp][mask].max()))
+        except protocol.ProtocolError as error:
+            raise PostError(f"{ramp}: {error}") from error
+        found[ramp] = {"v_m": v_m, "trips": len(trips), **peaks}
+    return found
+
+
+def margin_mv(rec: dict, t_per: float, vdd: float, start: float, stop: float) -> float:
+    """The least decision margin over both ramps (mV); PostError if a clinv never trips or a ramp
+    lacks a normal or a stretched half."""
+    margins = []
+    for ramp, levels in ramp_levels(rec, t_per, vdd, start, stop).items():
+        try:
+            margins.append(protocol.decision_margin(levels["normal"], levels["stretched"], levels["v_m"]))
+        except protocol.ProtocolError as error:
+            raise PostError(f"{ramp}: {error}") from error
+    return min(margins) * 1e3
 
 
 def bit_errors(rec: dict, bits: list[int], t_per: float, vdd: float) -> int:

@@ -157,9 +157,9 @@ Second round: the frequency-tracking bias
    * - S3
      - Without a carrier the Schmitt and its RC servo oscillate; every half trips, ph_tr strobes and data toggles.
      - serious
-     - A hold: a ramp unit reset by every clk2f pulse and judged by a clinv holds C1, C2 in reset and ph_tr high.
-     - Block bench of carrier loss and return.
-     - Open (osslinkcells:cells:hold, osslinkcells:block:carrier_loss).
+     - A hold: n_h source units into a MIM unit, emptied by every clk2f pulse and judged by a clinv, holds C1, C2 in reset and ph_tr high. With the merged clk2f source the longest quiet time in normal operation is t_M + t_d, so the hold ramp is slower than the ramps; a latch clocked by clk2f keeps it held between the relaxation's edges, and while held clk2f is gated off the reference so I_c stays the carrier's (design notes, The hold).
+     - The hand analysis report, The hold (peak and trip per corner, 11 to 21 MHz) and Second simulations (sim_hold: the trip after the last pulse and the peak, tt_27c, ss_0c, ff_100c). Block bench of carrier loss and return.
+     - Sized in the analysis: two units into one MIM unit trip 0.5 to 0.7 us after the loss, their peak at least 270 mV under V_M. The trip agrees with its schematic run within 15 % at the runs' corners listed in the report; the peak misses (the reset's kick, osslinkcells:analysis:hold_peak). Open: the cell with its latch and the reference's gating (osslinkcells:cells:hold), the block bench (osslinkcells:block:carrier_loss).
    * - S4
      - A 100 us supply ramp at eleven corners and under the start-up fault passes the cells configuration's budget about fourfold.
      - serious
@@ -177,22 +177,22 @@ Second round: the frequency-tracking bias
      - minor
      - The analysis for scheme (c) runs before the ramp core.
      - Order of work.
-     - Answered for the order of work: the analysis for scheme (c) picks the mirror (N_c / N_s) and the reference; the ramp core is next (osslinkcells:cells:ramp_core).
+     - Answered for the order of work: the analysis for scheme (c) picks the mirror (N_c / N_s), the reference, the hold and the isolation of x before the ramp core is drawn (osslinkcells:cells:ramp_core).
    * - S7
      - The analysis over-predicts the margin by 16 to 45 % at four of five corners: the fit puts the clinv trip 6 to 30 mV high and delta leaves the Schmitt's delays out.
      - serious
      - The analysis predicts V_M within 10 mV and delta within 0.01 of the cell benches at every corner, and the margin on the bench's definition.
      - The analysis's V_M, delta and margin against the clinv, schmitt and link benches at one corner each.
-     - Open (osslinkcells:analysis:v_m, osslinkcells:analysis:schmitt_delays, osslinkcells:analysis:margin).
+     - Answered in the analysis: the device fit is made at each drawn width (the kit bins its models in W; the 1 um fit put V_M 12 to 33 mV high), V_M is within 10 mV of the clinv bench at every corner, delta with the Schmitt's delays within 0.01 of the schmitt bench at every corner, and the margin on the link bench's definition within 10 mV of the link bench on a stand-in with an ideal I_c at tt_27c, ss_0c and sf_0c (the hand analysis report, Second simulations; the runs it names). Open: the in-run level's model at ff_100c (osslinkcells:analysis:v_m_in_run).
    * - S8
      - Two definitions of V_M: the in-run level and the DC trip give 149 or 92 mV of margin on one run.
      - serious
      - One definition, the in-run level, written once; the analysis predicts on it and states the DC trip beside it.
      - pytest of the margin on a record where the two differ.
-     - Open (osslinkcells:analysis:margin).
+     - Answered: protocol.in_run_v_m, protocol.decision_margin and protocol.half_kind hold the definition; benches/link_post.py and the analysis call them (tests/test_protocol.py: the margin on a record whose in-run level and DC trip differ; tests/test_link_post.py). The report prints the DC trip beside the in-run level.
    * - S9
      - The bit counter counts a ph_tr fall in period 0, after a first half set by the Schmitt's initial state (ss_0c, 13.19 MHz).
      - minor
      - The counter judges from protocol.PREAMBLE_PERIODS, a constant, never from a point chosen per run; data from the first flip after it.
      - tests/test_protocol.py: a fall in the preamble is not counted, one in the first judged period is; tests/test_link_post.py: a stimulus of another preamble is refused.
-     - Answered by the tests; PREAMBLE_PERIODS is not yet the settled point of a power-up bench (osslinkcells:bench:preamble).
+     - Answered by the tests; PREAMBLE_PERIODS is not yet the settled point of a power-up bench (osslinkcells:bench:preamble): the reference's settling is still open (osslinkcells:analysis:settling).

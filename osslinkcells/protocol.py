@@ -1,6 +1,9 @@
 from __future__ import annotations
 
 import dataclasses
+import math
+import numbers
+import statistics
 
 SCHMITT_INVERTS = True        # bpsk is high while sin is low
 PH_TR_IDLE_HIGH = True        # ph_tr idles high, falls at a decision
@@ -9,6 +12,7 @@ BIT_ONE_PHASE = 0.0           # bit 1 is phase 0: its period starts with the pos
 LATENCY_BITS = 0              # data sampled in bit k's period is bit k
 SAMPLE_AT = 0.95              # fraction of a period at which data is sampled
 PREAMBLE_PERIODS = 16         # periods at a run's start that are never judged
+STRETCHED_FROM = 0.75         # a half longer than this (in periods) is stretched, else normal
 
 
 class ProtocolError(ValueError):
@@ -114,3 +118,46 @@ def count_errors(bits, data_samples, ph_tr_falls) -> int:
     errors += sum(n for k, n in per_period.items() if k >= PREAMBLE_PERIODS and k not in judged_flips)
     errors += sum(1 for k in judged_flips if per_period.get(k, 0) != 1)
     return errors
+
+
+# ---------------------------------------------------------------- decision margin
+
+def _number(value) -> bool:
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _levels(name: str, values) -> list[float]:
+    """values as floats; none, or one that is not a finite number, raises."""
+    if isinstance(values, (str, bytes)):
+        raise ProtocolError(f"{name} must be numbers, got {values!r}")
+    try:
+        found = list(values)
+    except TypeError:
+        raise ProtocolError(f"{name} must be a sequence of numbers, got {values!r}") from None
+    if not found:
+        raise ProtocolError(f"no {name}")
+    bad = [v for v in found if not _number(v)]
+    if bad:
+        raise ProtocolError(f"{name} hold {bad[0]!r}, not a finite number")
+    return [float(v) for v in found]
+
+
+def half_kind(length: float) -> str:
+    """'stretched' for a half longer than STRETCHED_FROM periods, else 'normal'; length in periods."""
+    if not _number(length) or not length > 0:
+        raise ProtocolError(f"a half of {length!r} periods")
+    return "stretched" if length > STRETCHED_FROM else "normal"
+
+
+def in_run_v_m(levels_at_trips) -> float:
+    """V_M in a run (V): the median of the ramp's levels at its clinv output's falls through vdd/2."""
+    return statistics.median(_levels("ramp levels at the clinv's trips", levels_at_trips))
+
+
+def decision_margin(normal_peaks, stretched_peaks, v_m: float) -> float:
+    """The decision margin of one ramp (V): min(V_M - every normal peak, every stretched peak - V_M),
+    V_M the in-run level. A ramp without both kinds of half has no margin."""
+    normal = _levels("normal peaks", normal_peaks)
+    stretched = _levels("stretched peaks", stretched_peaks)
+    (v_m,) = _levels("V_M", [v_m])
+    return min(v_m - max(normal), min(stretched) - v_m)

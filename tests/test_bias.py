@@ -3,11 +3,12 @@ from __future__ import annotations
 import math
 import os
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from osslinkcells.analysis import bias, ekv
+from osslinkcells.analysis import bias, ekv, fit
 from osslinkcells.analysis.bias import BiasError
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -174,4 +175,107 @@ def test_resistor_length_and_c_tot_by_hand():
     assert lengths["res_high_po"] == pytest.approx(1078.6, rel=1e-3)
     assert lengths["res_xhigh_po"] == 0.0
     # 5 units of 2 x 2 um at 2 fF/um2 with dw 0.15 um: 5 * 9.245 fF + 5 fF = 51.225 fF
-    assert d.c_tot() == pytest.approx(51.225e-15, rel=1e-3)
+    assert d.c_tot() == pytest.approx(51.225e-15, rel=1e-3, abs=0)
+
+
+# ---------------------------------------------------------------- V_M against the clinv bench
+
+CASES = Path(__file__).parent / "cases" / "clinv_vm"
+V_M_BAND = 0.010
+
+
+def _bench_v_m(path: Path, names: list[str]) -> tuple[dict, dict[str, float]]:
+    """(the clinv sizes, V_M per corner) of a bench case; a missing file, corner or size, or a value
+    that is not a voltage inside the supply, raises."""
+    if not path.is_file():
+        raise BiasError(f"bench case {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BiasError(f"{path} is not valid TOML: {error}") from error
+    sizes, found = data.get("clinv"), data.get("v_m_v")
+    if not isinstance(sizes, dict) or set(sizes) != {"n", "p", "lim", "i_lim_na"}:
+        raise BiasError(f"{path}: [clinv] must give n, p, lim and i_lim_na")
+    if not isinstance(found, dict) or set(found) != set(names):
+        raise BiasError(f"{path}: [v_m_v] has corners {sorted(found or {})}, not {sorted(names)}")
+    for name, value in found.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1.0:
+            raise BiasError(f"{path}: V_M at {name} = {value!r} is not a voltage inside the supply")
+    return sizes, {name: float(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def bench_v_m(corners):
+    return _bench_v_m(CASES / "bench_v_m.toml", list(corners))
+
+
+def test_bench_case_is_of_the_drawn_clinv(bench_v_m):
+    from osslinkcells import sizes as sizing
+    clinv = sizing.load()["clinv"]
+    sizes, _ = bench_v_m
+    for name in ("n", "p", "lim"):
+        assert sizes[name] == [clinv[name].w, clinv[name].l], f"the bench case is of another {name}: rerun the bench"
+    assert sizes["i_lim_na"] == clinv["i_lim_na"]
+
+
+def test_v_m_within_10_mv_of_the_clinv_bench_at_every_corner(table, corners, bench_v_m):
+    sizes, found = bench_v_m
+    design = bias.Design(wn=sizes["n"][0], ln=sizes["n"][1], wp=sizes["p"][0], lp=sizes["p"][1],
+                         wlim=sizes["lim"][0], llim=sizes["lim"][1])
+    errors = {}
+    for corner in corners.values():
+        v_m = bias.clinv_trip(bias.clinv_at(design, corner["name"], table), sizes["i_lim_na"] * 1e-9, corner["vdd"])
+        errors[corner["name"]] = v_m - found[corner["name"]]
+    assert max(abs(e) for e in errors.values()) < V_M_BAND, {k: round(e * 1e3, 1) for k, e in errors.items()}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("tt_0c = 0.49828\n", ""), "corners"),
+    (lambda t: t.replace("tt_0c = 0.49828", "tt_0c = 0.4982B"), "not valid TOML"),
+    (lambda t: t.replace("tt_0c = 0.49828", 'tt_0c = "0.49828"'), "not a voltage"),
+    (lambda t: t.replace("tt_0c = 0.49828", "tt_0c = 1.0"), "not a voltage"),
+    (lambda t: t.replace("i_lim_na = 150.0\n", ""), "i_lim_na"),
+])
+def test_bench_case_missing_or_garbled(tmp_path, corners, edit, message):
+    path = tmp_path / "bench_v_m.toml"
+    path.write_text(edit((CASES / "bench_v_m.toml").read_text()))
+    with pytest.raises(BiasError, match=message):
+        _bench_v_m(path, list(corners))
+    with pytest.raises(BiasError, match="missing"):
+        _bench_v_m(tmp_path / "none.toml", list(corners))
+
+
+def test_bench_case_just_inside_the_supply(tmp_path, corners):
+    path = tmp_path / "bench_v_m.toml"
+    path.write_text((CASES / "bench_v_m.toml").read_text().replace("tt_0c = 0.49828", "tt_0c = 0.99999"))
+    assert _bench_v_m(path, list(corners))[1]["tt_0c"] == 0.99999
+
+
+def test_clinv_at_takes_each_device_at_its_drawn_width(tmp_path):
+    """A table holding the clinv's devices only at their drawn widths serves it; one without the
+    inverter pfet's 0.84 um raises, never falling back to the 1 um fit."""
+    text = fit.TABLE.read_text().splitlines()
+    keep = [f"{NFET},0.35,0.42,tt_27c,", f"{PFET},0.35,0.84,tt_27c,", f"{PFET},1,0.42,tt_27c,"]
+    rows = [line for line in text[2:] if any(line.startswith(k) for k in keep)]
+    assert len(rows) == 3
+    path = tmp_path / "device_fit.csv"
+    path.write_text("\n".join(text[:2] + rows) + "\n")
+    design = bias.Design(wn=0.42, ln=0.35, wp=0.84, lp=0.35, wlim=0.42, llim=1.0)
+    c = bias.clinv_at(design, "tt_27c", fit.load(path))
+    assert (c.wn, c.wp, c.wlim) == (0.42, 0.84, 0.42)
+    path.write_text("\n".join(text[:2] + rows[:1] + rows[2:]) + "\n")
+    with pytest.raises(fit.FitError, match="W=0.84 um"):
+        bias.clinv_at(design, "tt_27c", fit.load(path))
+
+
+def test_one_micron_fit_misses_the_bench(table, corners, bench_v_m):
+    """The clinv's devices taken from the 1 um fit (as before the widths) put V_M 12 to 33 mV high:
+    the band above catches that."""
+    sizes, found = bench_v_m
+    errors = []
+    for corner in corners.values():
+        p = {name: fit.params(model, sizes[name][1], corner["name"], table, w=1.0)
+             for name, model in (("n", NFET), ("p", PFET), ("lim", PFET))}
+        c = bias.Clinv(p["n"], sizes["n"][0], p["p"], sizes["p"][0], p["lim"], sizes["lim"][0])
+        errors.append(bias.clinv_trip(c, sizes["i_lim_na"] * 1e-9, corner["vdd"]) - found[corner["name"]])
+    assert min(errors) > 0 and max(errors) > 3 * V_M_BAND

@@ -27,26 +27,29 @@ def _write(tmp_path, lines):
 # The kit's lvt pfet in its fast-pfet corners conducts 0.04 to 0.5 uA per um at
 # V_SG = 0 (fs at 100 C, L = 0.35 um, the most): these fits put V_T0 under 0.2 V,
 # down to -0.03 V. Named one by one so that a refit moving any row is seen.
-PFET_LOW_VT0 = {(0.35, "tt_100c"), (0.35, "fs_0c")} | {(l, c) for l in fit.LENGTHS for c in ("ff_100c", "fs_100c")}
+_LOW = {(0.35, "tt_100c"), (0.35, "fs_0c")} | {(l, c) for l in fit.LENGTHS for c in ("ff_100c", "fs_100c")}
+PFET_LOW_VT0 = ({(l, w, c) for l, c in _LOW for w in (0.84, 1.0)}
+                | {(l, 0.42, c) for l, c in _LOW | {(0.35, "ff_0c")}}
+                | {(l, 2.0, c) for l, c in _LOW - {(1.0, "ff_100c"), (2.0, "ff_100c"), (4.0, "ff_100c")}})
 
 
 def test_committed_table_is_whole_and_sane():
     table = fit.load()
-    assert len(table) == 110
+    assert len(table) == 440
     names = [corner["name"] for corner in fit.corners()]
-    assert set(table) == {(m, l, c) for m in fit.MODELS for l in fit.LENGTHS for c in names}
-    for (model, l, corner), p in table.items():
-        if model == PFET and (l, corner) in PFET_LOW_VT0:
-            assert -0.1 < p.vt0 <= 0.2, (model, l, corner)
+    assert set(table) == {(m, l, w, c) for m in fit.MODELS for l in fit.LENGTHS for w in fit.WIDTHS for c in names}
+    for (model, l, w, corner), p in table.items():
+        if model == PFET and (l, w, corner) in PFET_LOW_VT0:
+            assert -0.1 < p.vt0 <= 0.2, (model, l, w, corner)
         else:
-            assert 0.2 < p.vt0 < 0.7, (model, l, corner)
-        assert 1.0 < p.n < 2.5, (model, l, corner)
-        assert 1e-9 < p.ispec < 1e-5, (model, l, corner)
-        assert 0 <= p.theta < 10, (model, l, corner)
-        assert -0.05 < p.sigma < 0.3, (model, l, corner)
+            assert 0.2 < p.vt0 < 0.7, (model, l, w, corner)
+        assert 1.0 < p.n < 2.5, (model, l, w, corner)
+        assert 1e-9 < p.ispec < 1e-5, (model, l, w, corner)
+        assert 0 <= p.theta < 10, (model, l, w, corner)
+        assert -0.05 < p.sigma < 0.3, (model, l, w, corner)
         if corner.endswith("_100c"):
             # V_T0 falls as the device warms: a swapped temperature column fails here.
-            assert p.vt0 < table[(model, l, corner.replace("_100c", "_0c"))].vt0, (model, l, corner)
+            assert p.vt0 < table[(model, l, w, corner.replace("_100c", "_0c"))].vt0, (model, l, w, corner)
 
 
 def test_committed_table_names_its_generator_and_ngspice():
@@ -57,14 +60,13 @@ def test_committed_table_names_its_generator_and_ngspice():
 
 def test_committed_table_keeps_corner_temperatures():
     corners = {corner["name"]: corner for corner in fit.corners()}
-    for (model, l, name), p in fit.load().items():
+    for (model, l, w, name), p in fit.load().items():
         assert p.temp == corners[name]["temp"]
 
 
 # ---------------------------------------------------------------- a second simulation
 
-# Its own deck, not the fit's: W = 2 um (the fit's are 1 um), one operating point
-# per device, the kit's default gmin. The pfet's voltages are written from ground,
+# Its own deck, not the fit's: one operating point per device, the kit's default gmin. The pfet's voltages are written from ground,
 # so V_SG = 1.0 - 0.4 = 0.6 V and V_SD = 1.0 - 0.7 = 0.3 V.
 POINT_DECK = """one operating point per device, tt at 27 C
 .lib {kit}/libs.tech/combined/sky130.lib.spice tt
@@ -82,6 +84,12 @@ vmn2 dn dn2 0
 vgp2 gp2 0 0
 vdp2 dp2 0 0.5
 xp2 dp2 gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.0 nf=1
+* the clinv's nfet and limiter at the kit's least width; the pfet at V_SG = 0.3 V
+vdn3 dn3 0 0.5
+xn3 dn3 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1
+vgp3 gp3 0 0.7
+vdp3 dp3 0 0.5
+xp3 dp3 gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0 nf=1
 .control
 set num_threads=1
 op
@@ -89,6 +97,10 @@ let i_n = -i(vdn) - i(vmn2)
 let i_p = i(vdp)
 let i_n2 = i(vmn2)
 let i_p2 = i(vdp2)
+let i_n3 = -i(vdn3)
+let i_p3 = i(vdp3)
+echo "i_n3 $&i_n3"
+echo "i_p3 $&i_p3"
 echo "i_n $&i_n"
 echo "i_p $&i_p"
 echo "i_n2 $&i_n2"
@@ -108,20 +120,31 @@ def point_run(tmp_path_factory):
     result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = dict(re.findall(r"^(i_\w+) (\S+)$", result.stdout, re.MULTILINE))
-    assert set(found) == {"i_n", "i_p", "i_n2", "i_p2"}, result.stdout[-2000:]
+    assert set(found) == {"i_n", "i_p", "i_n2", "i_p2", "i_n3", "i_p3"}, result.stdout[-2000:]
     return {name: float(value) for name, value in found.items()}
 
 
 def test_nfet_point_against_second_run(point_run):
-    fitted = ekv.ids(fit.params(NFET, 0.5, "tt_27c"), 2.0, 0.45, 0.5)
+    fitted = ekv.ids(fit.params(NFET, 0.5, "tt_27c", w=2.0), 2.0, 0.45, 0.5)
     assert point_run["i_n"] > 0
     assert fitted == pytest.approx(point_run["i_n"], rel=0.25)
 
 
 def test_pfet_point_against_second_run(point_run):
-    fitted = ekv.ids(fit.params(PFET, 1.0, "tt_27c"), 2.0, 0.6, 0.3)
+    fitted = ekv.ids(fit.params(PFET, 1.0, "tt_27c", w=2.0), 2.0, 0.6, 0.3)
     assert point_run["i_p"] > 0
     assert fitted == pytest.approx(point_run["i_p"], rel=0.25)
+
+
+@pytest.mark.parametrize("model, l, vgs, vds, name", [(NFET, 0.35, 0.45, 0.5, "i_n3"), (PFET, 1.0, 0.3, 0.5, "i_p3")])
+def test_narrow_device_needs_its_own_fit(point_run, model, l, vgs, vds, name):
+    """W = 0.42 um near threshold: its own fit within 25 %; the 1 um fit scaled to 0.42 um is off by
+    more than 1.3 times (the nfet carries more per um, the pfet less), so a caller that drops W is seen."""
+    own = ekv.ids(fit.params(model, l, "tt_27c", w=0.42), 0.42, vgs, vds)
+    scaled = ekv.ids(fit.params(model, l, "tt_27c", w=1.0), 0.42, vgs, vds)
+    assert point_run[name] > 0
+    assert own == pytest.approx(point_run[name], rel=0.25)
+    assert max(scaled / point_run[name], point_run[name] / scaled) > 1.3
 
 
 def test_nfet_carries_more_than_pfet(point_run):
@@ -129,8 +152,8 @@ def test_nfet_carries_more_than_pfet(point_run):
     nfet carries more, and so must the table, or its model column is swapped."""
     assert point_run["i_n2"] > point_run["i_p2"] > 0
     table = fit.load()
-    nfet = ekv.ids(fit.params(NFET, 1.0, "tt_27c", table), 2.0, 1.0, 0.5)
-    pfet = ekv.ids(fit.params(PFET, 1.0, "tt_27c", table), 2.0, 1.0, 0.5)
+    nfet = ekv.ids(fit.params(NFET, 1.0, "tt_27c", table, w=2.0), 2.0, 1.0, 0.5)
+    pfet = ekv.ids(fit.params(PFET, 1.0, "tt_27c", table, w=2.0), 2.0, 1.0, 0.5)
     assert nfet > pfet
     assert nfet == pytest.approx(point_run["i_n2"], rel=0.25)
     assert pfet == pytest.approx(point_run["i_p2"], rel=0.25)
@@ -175,6 +198,25 @@ def test_fit_recovers_the_equations_own_parameters(truth):
         assert value == pytest.approx(want, rel=2e-3, abs=2e-4)
     assert row["rms_ln_err"] < 1e-3
     assert row["body_rms_ln_err"] < 1e-3
+
+
+def test_fit_recovers_parameters_at_the_least_width():
+    """Data of a 0.42 um device: I_spec comes back per um, not scaled by the 1 um width."""
+    corner = {"name": "tt_27c", "process": "tt", "vdd": 1.0, "temp": 27.0}
+    truth = (0.45, 1.30, 4e-7, 0.02, 0.3)
+    p = ekv.Params(NFET, 0.35, "tt_27c", 27.0, *truth)
+    data = _synthetic(p, body=False)
+    data["ids"] = ekv.ids(p, 0.42, data["vgs"], data["vds"], data["vsb"])
+    row = fit.fit_one(NFET, 0.35, corner, data, 0.42)
+    assert row["w_um"] == 0.42
+    assert row["ispec_a"] == pytest.approx(4e-7, rel=2e-3)
+    assert row["rms_ln_err"] < 1e-3
+
+
+def test_device_names_carry_l_and_w():
+    assert fit._device("n", 0.35, 0.42) == "n0p35w0p42"
+    assert fit._owner("vmn0p35w0p42") == (NFET, 0.35, 0.42)
+    assert fit._owner("vmp4w2") == (PFET, 4.0, 2.0)
 
 
 def test_fit_leaves_the_body_sweep_out():
@@ -252,8 +294,9 @@ def test_deck_holds_every_sweep():
     assert ".lib /kit/libs.tech/combined/sky130.lib.spice sf\n" in text
     assert "\n.temp 100\n" in text and "set num_threads=1" in text
     for l in fit.LENGTHS:
-        for model in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
-            assert f"sky130_fd_pr__{model} w=1 l={l:g} nf=1" in text
+        for w in fit.WIDTHS:
+            for model in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+                assert f"sky130_fd_pr__{model} w={w:g} l={l:g} nf=1" in text
     assert text.count("dc vg 0 1 0.01") == 3
     assert [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")] == \
         ["vds_0p05.dat", "vds_0p5.dat", "vds_1.dat"]
@@ -308,8 +351,8 @@ def test_run_past_its_timeout_is_an_error(tmp_path):
 
 # ---------------------------------------------------------------- the loader refuses
 
-def _row_index(model, l, corner):
-    return next(k for k, line in enumerate(LINES) if line.startswith(f"{model},{l},{corner},"))
+def _row_index(model, l, corner, w=1):
+    return next(k for k, line in enumerate(LINES) if line.startswith(f"{model},{l},{w},{corner},"))
 
 
 def test_missing_file(tmp_path):
@@ -323,10 +366,13 @@ def test_wrong_first_line(tmp_path):
         fit.load(path)
 
 
-def test_missing_column(tmp_path):
-    lines = [",".join(part for k, part in enumerate(line.split(",")) if k != 7) if k else line
+@pytest.mark.parametrize("column", ["ispec_a", "w_um"])
+def test_missing_column(tmp_path, column):
+    """A table without W (as every table was before the widths) is refused, never read as 1 um."""
+    drop = fit.COLUMNS.index(column)
+    lines = [",".join(part for k, part in enumerate(line.split(",")) if k != drop) if k else line
              for k, line in enumerate(LINES)]
-    with pytest.raises(FitError, match="ispec_a missing"):
+    with pytest.raises(FitError, match=f"{column} missing"):
         fit.load(_write(tmp_path, lines))
 
 
@@ -334,20 +380,21 @@ def test_garbled_number(tmp_path):
     lines = list(LINES)
     k = _row_index(PFET, 0.5, "ss_100c")
     parts = lines[k].split(",")
-    parts[5] = "0.3O7"
+    parts[fit.COLUMNS.index("vt0_v")] = "0.3O7"
     lines[k] = ",".join(parts)
     with pytest.raises(FitError, match=rf"line {k + 1}: vt0_v = '0.3O7' is not a number"):
         fit.load(_write(tmp_path, lines))
 
 
-@pytest.mark.parametrize("column, value", [(6, "0"), (6, "-1.3"), (7, "0"), (7, "-4e-07")])
-def test_non_positive_n_or_ispec(tmp_path, column, value):
+@pytest.mark.parametrize("column, value", [("n", "0"), ("n", "-1.3"), ("ispec_a", "0"), ("ispec_a", "-4e-07"),
+                                           ("w_um", "0"), ("w_um", "-0.42")])
+def test_non_positive_n_ispec_or_w(tmp_path, column, value):
     lines = list(LINES)
     k = _row_index(NFET, 2, "ff_0c")
     parts = lines[k].split(",")
-    parts[column] = value
+    parts[fit.COLUMNS.index(column)] = value
     lines[k] = ",".join(parts)
-    with pytest.raises(FitError, match=rf"{fit.COLUMNS[column]} = {value} must be positive"):
+    with pytest.raises(FitError, match=rf"{column} = {value} must be positive"):
         fit.load(_write(tmp_path, lines))
 
 
@@ -355,16 +402,22 @@ def test_smallest_positive_n_and_ispec_accepted(tmp_path):
     lines = list(LINES)
     k = _row_index(NFET, 2, "ff_0c")
     parts = lines[k].split(",")
-    parts[6], parts[7] = "1e-9", "1e-30"
+    parts[fit.COLUMNS.index("n")], parts[fit.COLUMNS.index("ispec_a")] = "1e-9", "1e-30"
     lines[k] = ",".join(parts)
-    p = fit.load(_write(tmp_path, lines))[(NFET, 2.0, "ff_0c")]
+    p = fit.load(_write(tmp_path, lines))[(NFET, 2.0, 1.0, "ff_0c")]
     assert (p.n, p.ispec) == (1e-9, 1e-30)
 
 
 def test_duplicate_row(tmp_path):
-    k = _row_index(NFET, 0.35, "tt_0c")
-    with pytest.raises(FitError, match=f"second row for {NFET} L=0.35 um tt_0c"):
+    k = _row_index(NFET, 0.35, "tt_0c", 0.42)
+    with pytest.raises(FitError, match=f"second row for {NFET} L=0.35 um W=0.42 um tt_0c"):
         fit.load(_write(tmp_path, LINES + [LINES[k]]))
+
+
+def test_rows_of_another_width_are_not_duplicates(tmp_path):
+    rows = [LINES[_row_index(NFET, 0.35, "tt_0c", w)] for w in (0.42, 1)]
+    table = fit.load(_write(tmp_path, LINES[:2] + rows))
+    assert fit.params(NFET, 0.35, "tt_0c", table, w=0.42) != fit.params(NFET, 0.35, "tt_0c", table, w=1.0)
 
 
 def test_no_rows(tmp_path):
@@ -372,24 +425,34 @@ def test_no_rows(tmp_path):
         fit.load(_write(tmp_path, LINES[:2]))
 
 
-@pytest.mark.parametrize("model, l, corner", [
-    (NFET, 0.7, "tt_27c"),          # an L between two fitted ones: no nearest neighbour
-    (PFET, 1.0, "tt_50c"),          # a corner not fitted
-    ("nfet_01v8", 1.0, "tt_27c"),   # a model not fitted
+@pytest.mark.parametrize("model, l, w, corner", [
+    (NFET, 0.7, 1.0, "tt_27c"),          # an L between two fitted ones: no nearest neighbour
+    (NFET, 0.35, 0.5, "tt_27c"),         # a W between two fitted ones: no nearest neighbour
+    (PFET, 1.0, 1.0, "tt_50c"),          # a corner not fitted
+    ("nfet_01v8", 1.0, 1.0, "tt_27c"),   # a model not fitted
 ])
-def test_unknown_fit_named(model, l, corner):
+def test_unknown_fit_named(model, l, w, corner):
     with pytest.raises(FitError) as error:
-        fit.params(model, l, corner)
+        fit.params(model, l, corner, w=w)
     text = str(error.value)
-    assert f"no fit for {model} L={l:g} um at {corner}" in text
+    assert f"no fit for {model} L={l:g} um W={w:g} um at {corner}" in text
     assert "nfet_01v8_lvt, pfet_01v8_lvt" in text and "0.35, 0.5, 1, 2, 4 um" in text and "tt_27c" in text
+    assert "W 0.42, 0.84, 1, 2 um" in text
 
 
 def test_params_from_a_given_table(tmp_path):
-    k = _row_index(PFET, 4, "fs_0c")
+    k = _row_index(PFET, 4, "fs_0c", 0.42)
     table = fit.load(_write(tmp_path, LINES[:2] + [LINES[k]]))
-    p = fit.params(PFET, 4.0, "fs_0c", table)
+    p = fit.params(PFET, 4.0, "fs_0c", table, w=0.42)
     assert (p.model, p.l, p.corner, p.temp) == (PFET, 4.0, "fs_0c", 0.0)
-    assert p.vt0 == float(LINES[k].split(",")[5])
+    assert p.vt0 == float(LINES[k].split(",")[fit.COLUMNS.index("vt0_v")])
     with pytest.raises(FitError, match="fs_0c"):
-        fit.params(PFET, 4.0, "tt_27c", table)
+        fit.params(PFET, 4.0, "tt_27c", table, w=0.42)
+    with pytest.raises(FitError, match="W=1 um"):
+        fit.params(PFET, 4.0, "fs_0c", table, w=1.0)
+
+
+def test_params_needs_a_width():
+    """No W is an error, never the 1 um fit: the kit bins its models in W."""
+    with pytest.raises(TypeError, match="w"):
+        fit.params(NFET, 0.35, "tt_27c")

@@ -18,10 +18,11 @@ PRE = protocol.PREAMBLE_PERIODS
 BITS = [(k + 1) % 2 for k in range(PRE)] + [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1] * 2
 
 
-def synthetic(bits, t_m=0.71, v_m=0.5, step=0.002):
+def synthetic(bits, t_m=0.71, v_m=0.5, step=0.002, trip=None):
     """bpsk (inverted sin sign), ramps of slope v_m / t_m per period on the
-    capacitor of each bpsk level, j falling when its ramp passes v_m, and
-    ph_tr/data from protocol.decide, all on a grid of `step` periods."""
+    capacitor of each bpsk level, j falling when its ramp passes `trip`
+    (default v_m), and ph_tr/data from protocol.decide, all on a grid of
+    `step` periods."""
     n = len(bits) + 1
     t = np.arange(0, n, step)
     sign = np.zeros_like(t)
@@ -34,7 +35,7 @@ def synthetic(bits, t_m=0.71, v_m=0.5, step=0.002):
         for k in (1, 2):
             if bpsk[i] == level[k]:
                 out[k][i] = out[k][i - 1] + v_m / t_m * step if bpsk[i - 1] == level[k] else 0.0
-    j = {k: (out[k] < v_m).astype(float) for k in (1, 2)}
+    j = {k: (out[k] < (v_m if trip is None else trip)).astype(float) for k in (1, 2)}
     dec = protocol.decide(bits, t_m)
     ph_tr = np.ones_like(t)
     for f in dec.ph_tr_falls:
@@ -111,3 +112,23 @@ def test_a_stimulus_of_another_preamble_fails(tmp_path):
     path.write_text("* preamble: 16\n")
     with pytest.raises(protocol.ProtocolError):
         post.sent_bits(path)
+
+
+def test_margin_on_the_in_run_level():
+    # The ramps' slope puts a DC trip of 0.5 V at t_M; the clinvs fall at 0.6 V in the run.
+    # Normal peak 0.352 V, stretched 0.704 V: 104 mV on the in-run level, where 0.5 V would give 148.
+    rec = synthetic(BITS, trip=0.6)
+    levels = post.ramp_levels(rec, T, 1.0, PRE * T, len(BITS) * T)
+    for ramp in ("out_1", "out_2"):
+        assert levels[ramp]["v_m"] == pytest.approx(0.6, abs=0.002)
+        assert max(levels[ramp]["normal"]) == pytest.approx(0.5 * 0.5 / 0.71, abs=0.003)
+        assert min(levels[ramp]["stretched"]) == pytest.approx(0.5 / 0.71, abs=0.003)
+    m = post.margin_mv(rec, T, 1.0, PRE * T, len(BITS) * T)
+    assert m == pytest.approx(500 / 0.71 - 600, abs=3)
+
+
+def test_a_ramp_without_normal_halves_has_no_margin():
+    # alternating bits: every half after the first is stretched
+    bits = [(k + 1) % 2 for k in range(PRE + 16)]
+    with pytest.raises(post.PostError, match="normal peaks"):
+        post.margin_mv(synthetic(bits), T, 1.0, PRE * T, len(bits) * T)

@@ -167,7 +167,7 @@ def test_model_cap_by_hand(kit_text):
     ca = float(re.search(r"^\.param sw_cap_mim_ca = \{([-+\d.eE]+)\+corner_factor", nom, re.M)[1])
     dw = float(re.search(r"^\.param sw_cap_mim_dw = \{([-+\d.eE]+)\+corner_factor", nom, re.M)[1]) * 1e6
     by_hand = ca * (2 + dw) * (2 + dw)
-    assert by_hand == pytest.approx(9.245e-15, rel=1e-6)      # 2 fF/um2 x 2.15 um x 2.15 um
-    assert mim.model_cap(MimSize(2.0, 2.0)) == pytest.approx(by_hand, rel=1e-12)
+    assert by_hand == pytest.approx(9.245e-15, rel=1e-6, abs=0)      # 2 fF/um2 x 2.15 um x 2.15 um
+    assert mim.model_cap(MimSize(2.0, 2.0)) == pytest.approx(by_hand, rel=1e-12, abs=0)
     # W and L enter apart: 2 x 6 is ca (2 + dw)(6 + dw), not the square of either
     assert mim.model_cap(MimSize(2.0, 6.0)) == pytest.approx(ca * (2 + dw) * (6 + dw), rel=1e-12)

@@ -164,7 +164,7 @@ def test_write_sizing_reads_back(tmp_path):
     # every device and number the reference's netlist reads, and no other
     table = tomllib.loads(text)["reference"]
     assert set(reference.DEVICES) | set(reference.NUMBERS) <= set(table)
-    assert set(table) - set(reference.DEVICES) - set(reference.NUMBERS) == {"clk2f_source"}
+    assert set(table) - set(reference.DEVICES) - set(reference.NUMBERS) == {"clk2f_source", "t_m_over_t"}
     assert clk2f.load(path)["stages"] == pick.CLK2F_STAGES
     assert clk2f.load(path)["delay_n"] == pick.CLK2F["delay_n"]
 
@@ -242,7 +242,7 @@ def test_merged_source_locks_on_equal_bits_not_on_the_preamble():
 
 def _fake_loop_models(monkeypatch, settle_by_cp: dict, zeta: float = 1.0, ripple: float = 0.001):
     from osslinkcells.analysis import reference
-    monkeypatch.setattr(pick, "size_loop", lambda design, loop, table, corners: loop)
+    monkeypatch.setattr(pick, "size_loop", lambda design, loop, table, corners, **options: loop)
     monkeypatch.setattr(reference, "solve", lambda loop, design, c, table, f: None)
     monkeypatch.setattr(reference, "dynamics", lambda loop, point, corner, table:
                         reference.Dynamics(1e-9, 15.0, 1e-7, 1e6, zeta, ripple))
@@ -326,3 +326,100 @@ def test_least_margins_in_both_orders():
     assert pick.least_margins(dict(reversed(list(margins.items()))), (14e6, 18e6)) == {14e6: 3.0, 18e6: 2.0}
     with pytest.raises(SizingError):
         pick.least_margins({})
+
+
+# ---------------------------------------------------------------- hold, range edges, area
+
+def test_write_sizing_writes_the_hold(tmp_path):
+    from osslinkcells.analysis import hold
+    chosen = dataclasses.replace(_pick(), hold=hold.Hold(2, 1, 5e-15))
+    path = tmp_path / "sizing.toml"
+    pick.write_sizing(chosen, path)
+    table = tomllib.loads(path.read_text())["hold"]
+    assert (table["n_h"], table["c_units"]) == (2, 1)
+    assert table["reset"] == {"model": pick.NFET, "w": 0.42, "l": 0.35, "fingers": 1}
+
+
+def test_clk2f_load_with_the_hold_adds_its_reset_and_latch_clock():
+    extra = (pick.gate_cap(pick.HOLD_RESET) + pick.gate_cap(pick.DFF["n"]) + pick.gate_cap(pick.DFF["p"])
+             + 2 * pick.C_WIRE_NET)
+    assert pick.clk2f_load(True) - pick.clk2f_load(False) == pytest.approx(extra, rel=1e-9, abs=0)
+    assert pick.clk2f_power(1.0, 16e6, 0.5, with_hold=True) > pick.clk2f_power(1.0, 16e6, 0.5, with_hold=False)
+
+
+def test_edge_finds_a_hand_root_from_either_side():
+    # margin = 30 MHz - f: closes at 30 MHz whether searched up or down
+    up = pick.edge(lambda f: 30e6 - f, 16e6, 40e6, steps=40)
+    down = pick.edge(lambda f: f - 30e6, 40e6, 16e6, steps=40)
+    assert up == pytest.approx(30e6, abs=1.0)
+    assert down == pytest.approx(30e6, abs=1.0)
+    assert 30e6 - up > 0 and down - 30e6 > 0      # the returned end is inside the window
+
+
+def test_edge_refuses_ends_of_one_sign():
+    with pytest.raises(SizingError, match="closed at 16 MHz"):
+        pick.edge(lambda f: -1.0, 16e6, 40e6)
+    with pytest.raises(SizingError, match="still open at 40 MHz"):
+        pick.edge(lambda f: 1.0, 16e6, 40e6)
+    # zero margin at the start is closed: a window of no width
+    with pytest.raises(SizingError, match="closed"):
+        pick.edge(lambda f: 16e6 - f, 16e6, 40e6)
+
+
+def _hold_pick():
+    rows = [CornerFigures("a", 0.5, 150e-9, 660e-9, 52e-15, 44e-9, 0.0, 0.5e-9, 8e-9, 6e-9, 30e-9, 50e-9,
+                          5e-9, 10e6, 30e6, 15e-9, 20e-9, 0.35, 0.7, 0.36, 0.8, 0.1)]
+    return dataclasses.replace(_pick(), rows=rows, loop=pick.loop_for(17, 20, 66))
+
+
+def _fake_hold_models(monkeypatch, half: float):
+    from osslinkcells.analysis import reference
+    point = reference.Point("a", 16e6, "nom", 180e-9, 153e-9, 660e-9, 153e-9, 36e-9, 0.5, 0.6, 0.5, 52e-15, 44e-9)
+    monkeypatch.setattr(pick, "frequency_points", lambda pick_, table, corners: {("a", 16e6): point})
+    monkeypatch.setattr(pick, "relaxation", lambda table, corners: {"a": (half, half)})
+
+
+def test_pick_hold_takes_the_fewest_units_that_meet(monkeypatch):
+    # 10 nA a unit into 8 fF + 5 fF to 0.5 V: 650 ns for one unit, 325 ns for two
+    _fake_hold_models(monkeypatch, half=5e-6)
+    pick_ = _hold_pick()
+    monkeypatch.setattr(pick, "hold_c_par", lambda design: 13e-15 - pick_.loop.cap(1))
+    unit, rows, tried = pick.pick_hold(pick_, {}, [{"name": "a"}],
+                                       {"n_h": (1, 2), "c_units": (1,)})
+    assert unit.n_h == 1 and rows[0].t_loss < pick.HOLD_LOSS_MAX
+    assert [t[:2] for t in tried] == [(1, 1), (2, 1)]
+    # a relaxation half under twice t_hold of one unit leaves two units
+    _fake_hold_models(monkeypatch, half=1.0e-6)
+    unit, _, _ = pick.pick_hold(pick_, {}, [{"name": "a"}], {"n_h": (1, 2), "c_units": (1,)})
+    assert unit.n_h == 2
+    _fake_hold_models(monkeypatch, half=0.5e-6)
+    with pytest.raises(SizingError, match="no hold"):
+        pick.pick_hold(pick_, {}, [{"name": "a"}], {"n_h": (1, 2), "c_units": (1,)})
+
+
+def _window_row(name, t_m, lo, hi):
+    return CornerFigures(name, 0.5, 150e-9, 600e-9, 52e-15, t_m, 0.0, 0.5e-9, 8e-9, 6e-9, lo, hi, 0.0,
+                         10e6, 30e6, 15e-9, 20e-9, 0.35, 0.7, 0.36, 0.8, 0.1)
+
+
+def test_balanced_scale_by_hand():
+    # one row: t_M 44, window 25 to 54 ns: centred at 39.5 ns, s = 39.5 / 44
+    row = _window_row("a", 44e-9, 25e-9, 54e-9)
+    assert pick.balanced_scale([row]) == pytest.approx(39.5 / 44, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_balanced_scale_takes_the_least_side_of_each_in_both_orders(order):
+    # a: lower side binds (lo 30); b: upper side binds (hi 50); s t = 40 meets both at 10 ns
+    rows = [_window_row("a", 40e-9, 30e-9, 60e-9), _window_row("b", 40e-9, 20e-9, 50e-9)]
+    rows = [rows[k] for k in order]
+    s = pick.balanced_scale(rows)
+    assert s == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert min(min(s * r.t_m - r.lo, r.hi - s * r.t_m) for r in rows) == pytest.approx(10e-9, rel=1e-6, abs=0)
+
+
+def test_balanced_scale_refuses_a_window_out_of_reach():
+    with pytest.raises(SizingError, match="do not meet"):
+        pick.balanced_scale([_window_row("a", 10e-9, 30e-9, 60e-9)])
+    with pytest.raises(SizingError, match="no rows"):
+        pick.balanced_scale([])

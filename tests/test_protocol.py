@@ -159,3 +159,60 @@ def test_fall_outside_the_pattern_refused():
 def test_t_m_must_be_positive():
     with pytest.raises(p.ProtocolError):
         p.decide([1, 0], 0.0)
+
+
+# ---------------------------------------------------------------- decision margin
+
+@pytest.mark.parametrize("length, kind", [(0.5, "normal"), (0.75, "normal"), (0.7501, "stretched"),
+                                          (0.7499, "normal"), (1.0, "stretched")])
+def test_half_kind_just_either_side_of_the_limit(length, kind):
+    assert p.half_kind(length) == kind
+
+
+@pytest.mark.parametrize("length", [0, -0.5, float("nan"), float("inf"), "0.8", True, None])
+def test_garbled_half_refused(length):
+    with pytest.raises(p.ProtocolError):
+        p.half_kind(length)
+
+
+def test_in_run_level_is_the_median_of_the_trips():
+    assert p.in_run_v_m([0.55, 0.53, 0.60]) == pytest.approx(0.55)
+    assert p.in_run_v_m([0.60, 0.53, 0.55]) == pytest.approx(0.55)
+    assert p.in_run_v_m([0.52, 0.56]) == pytest.approx(0.54)
+
+
+def test_margin_uses_the_in_run_level_not_the_dc_trip():
+    # A DC trip of 0.48 V, tripping in the run at 0.54 V: the normal side is 60 mV narrower.
+    dc_trip, normal, stretched = 0.48, [0.36, 0.37], [0.73, 0.75]
+    v_m = p.in_run_v_m([0.543, 0.541, 0.545])
+    assert p.decision_margin(normal, stretched, v_m) == pytest.approx(0.173)
+    assert p.decision_margin(normal, stretched, dc_trip) == pytest.approx(0.110)
+
+
+def test_margin_picks_the_worst_in_both_orders():
+    # the normal side the lesser, then the stretched side, each list in both orders
+    for normal in ([0.30, 0.40], [0.40, 0.30]):
+        for stretched in ([0.70, 0.80], [0.80, 0.70]):
+            assert p.decision_margin(normal, stretched, 0.5) == pytest.approx(0.10)
+            assert p.decision_margin(normal, stretched, 0.62) == pytest.approx(0.08)
+
+
+def test_margin_just_past_zero():
+    # a normal half just over V_M, or a stretched one just under, is a negative margin
+    assert p.decision_margin([0.5001], [0.8], 0.5) == pytest.approx(-0.0001)
+    assert p.decision_margin([0.3], [0.4999], 0.5) == pytest.approx(-0.0001)
+    assert p.decision_margin([0.4999], [0.8], 0.5) == pytest.approx(0.0001)
+
+
+@pytest.mark.parametrize("normal, stretched, v_m", [
+    ([], [0.7], 0.5), ([0.3], [], 0.5), ([0.3, float("nan")], [0.7], 0.5), ([0.3], [0.7], float("inf")),
+    ([0.3], ["0.7"], 0.5), ("0.3", [0.7], 0.5), ([0.3], [0.7], None), (None, [0.7], 0.5), ([True], [0.7], 0.5)])
+def test_missing_or_garbled_margin_input_refused(normal, stretched, v_m):
+    with pytest.raises(p.ProtocolError):
+        p.decision_margin(normal, stretched, v_m)
+
+
+@pytest.mark.parametrize("levels", [[], [0.5, float("nan")], None, "0.5", [None]])
+def test_missing_or_garbled_trip_levels_refused(levels):
+    with pytest.raises(p.ProtocolError):
+        p.in_run_v_m(levels)

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 import shutil
@@ -478,3 +479,341 @@ def test_judge_catches_ratio_and_pedestal():
     # Too small a pedestal is caught as well (none at all: 0 mV against 16 mV).
     figures = _ideal_figures(model, peak_12=model.normal)
     assert any("half 12: pedestal" in p for p in judge(figures, model))
+
+
+# ---- the cascode and C_x from the drawn geometry ----
+
+from osslinkcells.analysis import cascode  # noqa: E402
+from osslinkcells.primitives.mos import MosSize  # noqa: E402
+
+UNIT = MosSize("pfet_01v8_lvt", 0.42, 4.0)
+SWITCH = MosSize("pfet_01v8_lvt", 0.42, 0.35)
+TT = {"name": "tt_27c", "process": "tt", "temp": 27.0, "vdd": 1.0}
+FF_HOT = {"name": "ff_100c", "process": "ff", "temp": 100.0, "vdd": 1.0}
+
+
+# Capacitances in F take abs=0: pytest.approx's default absolute tolerance of 1e-12 passes any two of them.
+
+def test_array_drains_by_hand():
+    # 66 one-finger units, dummies at the ends: 33 drain regions of MID x W between two gates;
+    # area 33 * 0.28 * 0.42 = 3.8808 um2, field edge 33 * 2 * 0.28 = 18.48 um, gate edge 66 * 0.42 = 27.72 um.
+    drains, sources = cascode.array_geometry(66, 0.42)
+    assert (drains.area, drains.field, drains.gate_edge) == pytest.approx((3.8808, 18.48, 27.72))
+    assert drains.per_device() == pytest.approx((0.0588, 0.70))
+    # sources: 32 MID regions, one MID beside each dummy, two END regions at the row's ends
+    assert sources.area == pytest.approx((34 * 0.28 + 2 * 0.285) * 0.42)
+    # three units: s s d s d s -> two drain regions
+    drains3, _ = cascode.array_geometry(3, 0.42)
+    assert drains3.area == pytest.approx(2 * 0.28 * 0.42) and drains3.gate_edge == pytest.approx(4 * 0.42)
+
+
+def test_device_drains_by_hand():
+    # one finger: s d, the drain an END region: 0.285 * 0.42 um2, field 2 * 0.285 + 0.42, gate edge 0.42
+    drain, source = cascode.device_geometry(SWITCH)
+    assert (drain.area, drain.field, drain.gate_edge) == pytest.approx((0.1197, 0.99, 0.42))
+    assert drain.perimeter == pytest.approx(1.41)
+    # four fingers: s d s d s, drains two MID regions, sources two END and one MID
+    drain4, source4 = cascode.device_geometry(MosSize("pfet_01v8_lvt", 0.42, 0.35, 4))
+    assert drain4.area == pytest.approx(2 * 0.28 * 0.42) and drain4.gate_edge == pytest.approx(4 * 0.42)
+    assert source4.area == pytest.approx((2 * 0.285 + 0.28) * 0.42)
+
+
+@pytest.mark.parametrize("call, match", [
+    (lambda: cascode.unit_row(0), "unit count"),
+    (lambda: cascode.unit_row(True), "unit count"),
+    (lambda: cascode.device_row(0), "finger count"),
+    (lambda: cascode.strip_geometry(0.42, ["s"], "s"), "two regions"),
+    (lambda: cascode.strip_geometry(0.42, ["s", "s"], "d"), "no region"),
+    (lambda: cascode.strip_geometry(0.0, ["s", "d"], "d"), "W must"),
+])
+def test_geometry_errors(call, match):
+    with pytest.raises(cascode.CascodeError, match=match):
+        call()
+
+
+def test_row_length_by_hand():
+    # 68 fingers of 4 um, 67 MID regions, two END: 272 + 18.76 + 0.57 = 291.33 um
+    assert cascode.row_length(66, 4.0) == pytest.approx(291.33)
+
+
+def test_kit_junction_values():
+    j = cascode.kit_junction("pfet_01v8_lvt", "tt")
+    # cjs = 7.682e-4 * sw_psd_nw_cj / 7.3802e-4 F/m2 with sw_psd_nw_cj = 7.408e-4 at tt
+    assert j.cj == pytest.approx(7.682e-4 * 7.408e-4 / 7.3802e-4 * 1e-12, rel=1e-6, abs=0)
+    assert j.cgdo == pytest.approx(2e-17, rel=1e-6, abs=0) and j.tnom == 30
+    # the ff corner's smaller cj and thinner oxide
+    ff = cascode.kit_junction("pfet_01v8_lvt", "ff")
+    assert ff.cj < j.cj and ff.cgdo > j.cgdo
+
+
+def test_kit_junction_errors():
+    with pytest.raises(cascode.CascodeError, match="process"):
+        cascode.kit_junction("pfet_01v8_lvt", "nokit")
+    with pytest.raises(cascode.CascodeError, match="not read"):
+        cascode.kit_junction("nokit", "tt")
+
+
+def test_junction_cap_by_hand():
+    # at 0 V and tnom: cj A + cjsw field + cjswg gate edge
+    j = cascode.kit_junction("pfet_01v8_lvt", "tt")
+    g = cascode.Geometry(1.0, 2.0, 3.0, 1)
+    assert cascode.junction_cap(j, g, 0.0, j.tnom) == pytest.approx(j.cj + 2 * j.cjsw + 3 * j.cjswg, rel=1e-9, abs=0)
+    # the charge moved over a swing lies between the two ends' capacitances, in either order
+    lo, hi = cascode.junction_cap(j, g, 0.2, 27.0), cascode.junction_cap(j, g, 0.5, 27.0)
+    for a, b in ((0.2, 0.5), (0.5, 0.2)):
+        c = cascode.junction_cap(j, g, a, 27.0, b)
+        assert hi < c < lo
+    with pytest.raises(cascode.CascodeError, match="reverse bias"):
+        cascode.junction_cap(j, g, -0.1, 27.0)
+
+
+C_X_DECK = """C_x check: one unit of the I_c array with its drawn ad/pd
+.lib {kit}/libs.tech/combined/sky130.lib.spice {process}
+.temp {temp}
+vdd vdd 0 1.0
+* the gate on a replica unit at the array's unit current, held for the AC run
+ig g 0 {i_unit}
+xr g g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 mult=1 m=1
+cg g vdd 1p
+vd d 0 {vd} ac 1
+xm d g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad={ad} pd={pd} as={ad} ps={pd} mult=1 m=1
+.control
+set num_threads=1
+op
+let capbd = @m.xm.msky130_fd_pr__pfet_01v8_lvt[capbd]
+print capbd
+ac lin 1 1e6 1e6
+let c_drain = abs(imag(i(vd))) / (2 * 3.141592653589793 * 1e6)
+print c_drain
+.endc
+.end
+"""
+
+
+def _c_x_run(tmp_path, corner, vd, i_unit=9e-9):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the C_x check needs it"
+    drains, _ = cascode.array_geometry(66, 0.42)
+    ad, pd = drains.per_device()
+    kit = layers.kit_root("sky130A")
+    (tmp_path / ".spiceinit").write_text((kit / "libs.tech" / "combined" / "spinit").read_text())
+    (tmp_path / "cx.sp").write_text(C_X_DECK.format(kit=kit, process=corner["process"], temp=corner["temp"],
+                                                    i_unit=i_unit, vd=vd, ad=ad, pd=pd))
+    done = subprocess.run([ngspice, "-b", "cx.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    assert {"capbd", "c_drain"} <= set(figures), done.stdout[-2000:]
+    return figures
+
+
+@pytest.mark.parametrize("corner", [TT, FF_HOT], ids=lambda c: c["name"])
+def test_c_x_formula_against_ngspice(tmp_path, corner):
+    # One unit with the drawn ad/pd, drain at 0.74 V (x after a stretched half): the kit's junction
+    # against the formula within 5 %, the whole drain (junction, overlap, channel) within 15 %.
+    # 66 of them are the array's share of C_x; a factor of 2 is far outside either band.
+    figures = _c_x_run(tmp_path, corner, 0.74)
+    drains, _ = cascode.array_geometry(66, 0.42)
+    one = dataclasses.replace(drains, area=drains.area / 66, field=drains.field / 66, gate_edge=drains.gate_edge / 66)
+    j = cascode.kit_junction("pfet_01v8_lvt", corner["process"])
+    formula = cascode.junction_cap(j, one, 1.0 - 0.74, corner["temp"])
+    assert figures["capbd"] == pytest.approx(formula, rel=0.05, abs=0)
+    assert figures["c_drain"] == pytest.approx(formula + j.cgdo * 0.42, rel=0.15, abs=0)
+    array = cascode.c_x_bare(66, UNIT, SWITCH, corner, 0.74)
+    assert array.junction + array.overlap == pytest.approx(66 * figures["c_drain"], rel=0.15, abs=0)
+
+
+def test_c_x_run_fails_without_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(AssertionError, match="ngspice is not on PATH"):
+        _c_x_run(tmp_path, TT, 0.74)
+
+
+def test_c_x_parts():
+    bare = cascode.c_x_bare(66, UNIT, SWITCH, TT, 0.7)
+    # the row's bar: 291.33 um at 90 aF/um, an estimate
+    assert bare.wiring == pytest.approx(291.33 * 90e-18, rel=1e-6, abs=0)
+    assert bare.overlap == pytest.approx(66 * 2e-17 * 0.42, rel=0.01, abs=0)
+    with_cascode = cascode.c_x_cascode(cascode.CASCODE, SWITCH, TT, 0.7)
+    assert with_cascode.total < bare.total / 5
+    y = cascode.c_y(66, UNIT, cascode.CASCODE, TT, 0.8)
+    assert y.total > bare.junction + bare.wiring
+
+
+def test_half_end_below_the_knee_is_the_ramp_model():
+    end = cascode.half_end(I_C, 62.5e-9, C, 5e-15, 10e-15, 0.49, 0.7, 0.9, **FLOOR)
+    v, x = ramp.half_cycle(I_C, C, 5e-15, 62.5e-9, 0.49, 0.7, **FLOOR)
+    assert (end.peak, end.x, end.y_rise) == pytest.approx((v, x, 0.0))
+
+
+def test_half_end_past_the_knee_by_hand():
+    # knee 0.5 V: 50 fF * 0.5 + 5 fF * (0.54 - 0.49) = 25.25 fC of the 31.25 fC; the other 6 fC
+    # lift out, x and y together: 6 fC / (50 + 5 + 10) fF = 92.3 mV.
+    end = cascode.half_end(I_C, 62.5e-9, C, 5e-15, 10e-15, 0.49, 0.5, 0.9, **FLOOR)
+    assert end.y_rise == pytest.approx(0.0923, rel=0.01)
+    assert end.peak == pytest.approx(0.5923, rel=0.01) and end.x == pytest.approx(0.6323, rel=0.01)
+    # the source runs dry at top: just below and just above the rise it would make
+    assert cascode.half_end(I_C, 62.5e-9, C, 5e-15, 10e-15, 0.49, 0.5, 0.59, **FLOOR).y_rise == pytest.approx(0.09)
+    assert cascode.half_end(I_C, 62.5e-9, C, 5e-15, 10e-15, 0.49, 0.5, 0.60, **FLOOR).y_rise == pytest.approx(
+        0.0923, rel=0.01)
+    with pytest.raises(cascode.CascodeError, match="below the knee"):
+        cascode.half_end(I_C, 62.5e-9, C, 5e-15, 10e-15, 0.49, 0.5, 0.49, **FLOOR)
+
+
+def test_cascode_pedestal_by_hand():
+    # x at 0.6323 V onto 50 fF with the floor 0.49 V: 5 fF * 0.1423 V = 0.71 fC; y's 10 fF * 92.3 mV = 0.923 fC;
+    # (0.71 + 0.923) / 50 = 32.7 mV, below the knee 0.45 V.
+    end = cascode.End(0.5923, 0.6323, 0.0923)
+    assert cascode.pedestal(5e-15, 10e-15, C, end, **FLOOR) == pytest.approx(0.0327, rel=0.01)
+    # without y's rise it is ramp.pedestal's
+    still = cascode.End(0.5923, 0.6323, 0.0)
+    assert cascode.pedestal(5e-15, 10e-15, C, still, **FLOOR) == pytest.approx(
+        ramp.pedestal(5e-15, C, 0.6323, **FLOOR), rel=1e-9)
+    # past the knee: out and x settle together (x = out + 0.05 V), as ramp.pedestal
+    big = cascode.End(0.75, 0.8, 0.0)
+    assert cascode.pedestal(50e-15, 0.0, C, big, v_floor=0.2, v_switch=0.05) == pytest.approx(0.375, rel=0.01)
+    with pytest.raises(cascode.CascodeError, match="C_y"):
+        cascode.pedestal(5e-15, -1e-15, C, end, **FLOOR)
+
+
+# Made-up parameters again: a short cascode of lower V_T0, the diode at L = 4 um
+P_CASCODE = dataclasses.replace(PFET, vt0=0.2)
+P_LONG = dataclasses.replace(PFET, l=4.0)
+
+
+def test_bias_and_ceiling():
+    b = cascode.bias(P_LONG, P_LONG, P_CASCODE, UNIT, cascode.CASCODE_DIODE, cascode.CASCODE, 0.6e-6, 66, 36e-9, VDD, 0.5)
+    assert b.vcas < b.y < VDD
+    assert b.v_sd_array == pytest.approx(VDD - b.y)
+    assert b.saturation_margin == pytest.approx(b.v_sd_array - b.vdsat_array)
+    # just inside and just past the saturation limit
+    assert cascode.dataclasses.replace(b, v_sd_array=b.vdsat_array + cascode.SAT_MARGIN + 1e-4).saturated
+    assert not cascode.dataclasses.replace(b, v_sd_array=b.vdsat_array + cascode.SAT_MARGIN - 1e-4).saturated
+    assert cascode.ceiling(b, 0.03) == pytest.approx(b.y - b.vdsat_cascode - 0.03)
+    # more current in the diode: vcas lower, y lower, more V_SD for the array (either order)
+    more = cascode.bias(P_LONG, P_LONG, P_CASCODE, UNIT, cascode.CASCODE_DIODE, cascode.CASCODE, 0.6e-6, 66, 72e-9, VDD, 0.5)
+    assert more.y < b.y and more.saturation_margin > b.saturation_margin
+    with pytest.raises(cascode.CascodeError, match="headroom"):
+        cascode.ceiling(b, b.y)
+    with pytest.raises(cascode.CascodeError, match="I_b"):
+        cascode.bias(P_LONG, P_LONG, P_CASCODE, UNIT, cascode.CASCODE_DIODE, cascode.CASCODE, 0.6e-6, 66, 0.0, VDD, 0.5)
+    # a diode current too small to pull vcas down: y at vdd, no V_SD for the array
+    with pytest.raises(cascode.CascodeError, match="no V_SD"):
+        cascode.bias(P_LONG, P_LONG, PFET, UNIT, cascode.CASCODE_DIODE, cascode.CASCODE, 0.6e-6, 66, 1e-11, VDD, 0.5)
+
+
+def test_figures_cascode_against_bare():
+    # Made-up device parameters; the cascode's C_x' is a tenth of the bare C_x, and while the stretched
+    # half (0.29 V) stays under the ceiling its pedestal is the lesser. Unclipped, y still follows x through
+    # the cascode's finite V_SD and DIBL: that share is C_y dy / C_tot.
+    f = cascode.figures(TT, P_LONG, PFET, P_CASCODE, P_LONG, 0.3e-6, 0.3, C, 21e6, n_c=66, unit=UNIT, switch=SWITCH,
+                        v_floor=0.2, v_switch=0.03)
+    assert f.c_x < f.c_x_bare / 10
+    assert not f.clips and 0 < f.pedestal < f.pedestal_bare / 2
+    assert f.c_x * f.dx / C < f.pedestal_bare / 5
+    assert f.pedestal == pytest.approx((f.c_x * f.dx + f.c_y * f.dy) / C, rel=1e-9)
+    with pytest.raises(cascode.CascodeError, match="V_floor"):
+        cascode.figures(TT, P_LONG, PFET, P_CASCODE, P_LONG, 0.3e-6, 0.3, C, 21e6, n_c=66, unit=UNIT, switch=SWITCH,
+                        v_floor=0.0, v_switch=0.03)
+    with pytest.raises(cascode.CascodeError, match="cascode units"):
+        cascode.figures(TT, P_LONG, PFET, P_CASCODE, P_LONG, 0.3e-6, 0.3, C, 21e6, n_c=66, unit=UNIT, switch=SWITCH,
+                        units_b=0)
+
+
+# ---- the reset overlap: x and y settle into the reset ----
+
+# Made-up parameters: a unit of no DIBL (a flat current in saturation) and a switch of a large I_spec, deep in weak
+# inversion at 0.5 uA, no DIBL: its current is I_0 exp(V_S / U_T) exactly enough for the closed form.
+P_FLAT = dataclasses.replace(PFET, l=4.0, sigma=0.0, theta=0.0)
+P_WEAK = dataclasses.replace(PFET, ispec=2e-2, sigma=0.0, theta=0.0)
+C_X = 40e-15
+
+
+def _weak_nodes():
+    return cascode.nodes(P_FLAT, P_WEAK, UNIT, SWITCH, I_C, 66, VDD)
+
+
+def test_rest_carries_the_array_current():
+    n = _weak_nodes()
+    x, y = cascode.rest(n)
+    assert x == y
+    assert n.through_switch(x) == pytest.approx(n.array(x), rel=1e-6)
+    assert n.array(x) == pytest.approx(I_C, rel=0.01)
+
+
+def test_settle_by_hand_in_weak_inversion():
+    # C dV/dt = I_c (1 - exp(V / U_T)) for the excess V: tau = C U_T / I_c = 40 fF * 25.85 mV / 0.5 uA = 2.07 ns,
+    # and V(t) = -U_T ln(1 - (1 - exp(-V_0 / U_T)) exp(-t / tau)).
+    n = _weak_nodes()
+    x_rest, _ = cascode.rest(n)
+    ut = ekv.thermal_voltage(27.0)
+    tau = C_X * ut / I_C
+    assert cascode.time_constant(n, C_X, "x", x_rest, x_rest) == pytest.approx(tau, rel=0.02)
+    for v0, t in ((0.2, 2e-9), (0.05, 4e-9)):
+        x, _ = cascode.settle(n, C_X, 0.0, x_rest + v0, 0.0, t)
+        hand = -ut * math.log(1 - (1 - math.exp(-v0 / ut)) * math.exp(-t / tau))
+        assert x - x_rest == pytest.approx(hand, rel=0.03)
+    # a factor of 2 on C_X shows: from 0.2 V over 4 ns, U_T e^-2 = 3.5 mV against U_T e^-1 = 9.5 mV
+    x1, _ = cascode.settle(n, C_X, 0.0, x_rest + 0.2, 0.0, 4e-9)
+    x2, _ = cascode.settle(n, 2 * C_X, 0.0, x_rest + 0.2, 0.0, 4e-9)
+    assert x2 - x_rest > 2 * (x1 - x_rest)
+
+
+def test_settle_edges():
+    n = _weak_nodes()
+    assert cascode.settle(n, C_X, 0.0, 0.7, 0.0, 0.0) == (0.7, 0.7)
+    with pytest.raises(cascode.CascodeError, match="t_ov"):
+        cascode.settle(n, C_X, 0.0, 0.7, 0.0, -1e-12)
+    with pytest.raises(cascode.CascodeError, match="step count"):
+        cascode.settle(n, C_X, 0.0, 0.7, 0.0, 1e-9, steps=0)
+    with pytest.raises(cascode.CascodeError, match="C_x"):
+        cascode.settle(n, 0.0, 0.0, 0.7, 0.0, 1e-9)
+    with pytest.raises(cascode.CascodeError, match="node"):
+        cascode.time_constant(n, C_X, "y", 0.5, 0.5)
+    with pytest.raises(cascode.CascodeError, match="no y"):
+        cascode.y_static(n, 0.5)
+
+
+def test_settle_with_the_cascode_reaches_rest():
+    b = cascode.bias(P_LONG, P_LONG, P_CASCODE, UNIT, cascode.CASCODE_DIODE, cascode.CASCODE, I_C, 66, 30e-9, VDD, 0.5)
+    n = cascode.nodes(P_FLAT, P_WEAK, UNIT, SWITCH, I_C, 66, VDD, P_CASCODE, cascode.CASCODE, b.vcas)
+    x_rest, y_rest = cascode.rest(n)
+    assert x_rest < y_rest < VDD
+    assert n.through_cascode(y_rest, x_rest) == pytest.approx(n.through_switch(x_rest), rel=1e-5)
+    # y 60 mV and x 200 mV above rest: both fall, y the slower (40 fF through the cascode, 3 fF on x)
+    early = cascode.settle(n, 3e-15, 40e-15, x_rest + 0.2, y_rest + 0.06, 1e-9)
+    late = cascode.settle(n, 3e-15, 40e-15, x_rest + 0.2, y_rest + 0.06, 20e-9)
+    assert 0 < early[1] - y_rest < 0.06 and early[0] - x_rest < 0.2
+    assert late == pytest.approx((x_rest, y_rest), abs=1e-3)
+    with pytest.raises(cascode.CascodeError, match="C_y"):
+        cascode.settle(n, 3e-15, 0.0, x_rest, y_rest, 1e-9)
+
+
+def _with_overlap(t_ov, f=21e6):
+    return cascode.figures(TT, P_LONG, PFET, P_CASCODE, P_LONG, 0.3e-6, 0.3, C, f, n_c=66, unit=UNIT, switch=SWITCH,
+                           v_floor=0.2, v_switch=0.03, t_ov=t_ov)
+
+
+def test_figures_overlap():
+    none, some = _with_overlap(0.0), _with_overlap(3e-9)
+    assert some.start_delay == 3e-9 and none.start_delay == 0.0
+    # each half ramps t_ov less: 0.3 uA * 3 ns / 50 fF = 18 mV off the normal peak
+    assert none.normal - some.normal == pytest.approx(0.3e-6 * 3e-9 / C, rel=1e-6)
+    # the overlap drains x: less pedestal, both variants; none at all with it left out is the old figure
+    assert some.pedestal_bare < none.pedestal_bare and some.pedestal <= none.pedestal
+    assert some.dx_bare < none.dx_bare
+    assert none.dx_bare == pytest.approx(none.x_bare - none.v_floor, rel=1e-9)
+
+
+def test_figures_overlap_just_inside_and_past_half_a_period():
+    half = 0.5 / 21e6
+    _with_overlap(half - 1e-10)
+    with pytest.raises(cascode.CascodeError, match="no ramp"):
+        _with_overlap(half + 1e-10)
+    with pytest.raises(cascode.CascodeError, match="t_ov"):
+        _with_overlap(-1e-9)
+    with pytest.raises(cascode.CascodeError, match="t_ov"):
+        _with_overlap(float("nan"))

@@ -56,7 +56,7 @@ def test_solve_balances_the_loop(table, corners):
     assert point.i_s == pytest.approx(g * point.v_gs1, rel=1e-6)
     assert point.i_1 == pytest.approx(point.i_s * 25 / 16)
     assert point.i_c == pytest.approx(point.i_s * 52 / 16)
-    p1 = fit.params(loop.m1.model, loop.m1.l, "tt_27c", table)
+    p1 = fit.params(loop.m1.model, loop.m1.l, "tt_27c", table, w=loop.m1.w)
     assert ekv.ids1(p1, loop.m1.w, point.v_gs1, point.v_gs1) == pytest.approx(point.i_1, rel=1e-4)
     # t_M = C_tot V_M / I_c, its ratio to T
     assert point.t_m == pytest.approx(point.c_tot * point.v_m / point.i_c)
@@ -89,7 +89,7 @@ def test_supply_current_is_the_sum_of_its_branches():
 
 def test_c_vbias_by_hand(table):
     loop = _loop()
-    p = fit.params(loop.unit.model, loop.unit.l, "tt_27c", table)
+    p = fit.params(loop.unit.model, loop.unit.l, "tt_27c", table, w=loop.unit.w)
     c_gate = passives.gate_cap_per_um2(loop.unit.model) * 0.42 * 4.0
     # 25 + 16 + 52 + 1 units
     assert reference.units_on_vbias(loop) == 94

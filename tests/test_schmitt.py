@@ -6,11 +6,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from osslinkcells.analysis import ekv, fit, schmitt
 from osslinkcells.netlist import render
 from osslinkcells.primitives.mos import MosSize
+from conftest import CASES
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 # Input devices 1 um2 each, feedback devices at the narrowest finger
@@ -26,7 +28,7 @@ def made_up(n_ispec=3e-7, p_ispec=3e-7, feedback_ispec=3e-7):
     for model, ispec in ((N, n_ispec), (P, p_ispec)):
         table[(model, 1.0)] = ekv.Params(model, 1.0, "made_up", 27.0, 0.45, 1.3, ispec, 0.02, 0.1)
         table[(model, 0.5)] = ekv.Params(model, 0.5, "made_up", 27.0, 0.45, 1.3, feedback_ispec, 0.02, 0.1)
-    return lambda model, l: table[(model, l)]
+    return lambda model, l, w=None: table[(model, l)]
 
 
 # ---------------------------------------------------------------- duty error by hand
@@ -136,10 +138,10 @@ def test_sizes_missing_or_of_the_wrong_kind_raise():
 
 def test_params_of_another_length_or_corner_raise():
     right = made_up()
-    wrong_l = lambda model, l: right(model, 1.0)
+    wrong_l = lambda model, l, w=None: right(model, 1.0)
     with pytest.raises(ValueError, match="L=1"):
         schmitt.trip_points(SIZES, wrong_l)
-    mixed = lambda model, l: right(model, l) if model == N else ekv.Params(model, l, "other", 100.0, 0.45, 1.3,
+    mixed = lambda model, l, w=None: right(model, l) if model == N else ekv.Params(model, l, "other", 100.0, 0.45, 1.3,
                                                                              3e-7, 0.02, 0.1)
     with pytest.raises(ValueError, match="mix corners"):
         schmitt.trip_points(SIZES, mixed)
@@ -279,3 +281,124 @@ def test_schemes_at_tt(fitted):
     assert abs(found["rc_servo"].delta) <= abs(found["fixed"].delta)
     assert schmitt.delta_for_scheme("replica", SIZES, fitted, amplitude) == found["replica"].delta
     assert all(math.isfinite(s.delta) and s.least_amplitude < amplitude for s in found.values())
+
+
+# ---------------------------------------------------------------- delays
+
+def test_output_capacitance_by_hand():
+    # n3 0.42/0.5: 8.325 fF/um2 x 0.21 um2 + 2 x 0.2393 fF/um x 0.42 um = 1.748 + 0.201 = 1.949 fF;
+    # p3: 8.163 x 0.21 + 2 x 0.02 x 0.42 = 1.714 + 0.017 = 1.731 fF; drain overlaps of n2 and p2 at
+    # W = 1 um: 0.239 + 0.020 fF. Sum 3.940 fF.
+    assert schmitt.gate_capacitance(SIZES["n3"]) == pytest.approx(1.9492e-15, abs=1e-19)
+    assert schmitt.output_capacitance(SIZES) == pytest.approx(3.9396e-15, abs=1e-19)
+    assert schmitt.gate_capacitance(MosSize(N, 0.42, 0.5, 2)) == pytest.approx(2 * 1.9492e-15, abs=1e-19)
+    with pytest.raises(ValueError, match="n2"):
+        schmitt.output_capacitance({k: v for k, v in SIZES.items() if k != "n2"})
+
+
+def test_crossings_by_hand():
+    # y 0, 1, 0, 1 at t 0, 1, 2, 3 crosses 0.5 rising at 0.5 and 2.5, falling at 1.5.
+    rises, falls = schmitt._crossings(np.array([0.0, 1, 2, 3]), np.array([0.0, 1, 0, 1]), 0.5)
+    assert rises == [0.5, 2.5] and falls == [1.5]
+
+
+@pytest.mark.parametrize("trace", [[0.0, 0.2, 0.1, 0.0], [0.0, 1.0, 0.0, 1.0, 0.0]])
+def test_a_period_without_one_edge_each_way_raises(trace):
+    t = np.linspace(0, 1 / 16e6, len(trace))
+    with pytest.raises(ValueError, match="does not toggle"):
+        schmitt._edges(t, np.array(trace), 0.5, 0.2, 0.6, 0.4, 1.0, 16e6)
+
+
+AMPLITUDE = 0.38
+LOAD = 2.64e-15
+
+
+@pytest.fixture(scope="module")
+def delays():
+    """Made-up cells: the same equation for both kinds, the n side twice as strong, the p side twice as strong."""
+    cases = {"equal": (3e-7, 3e-7, LOAD), "equal_2c": (3e-7, 3e-7, 2 * LOAD + schmitt.output_capacitance(SIZES)),
+             "n": (6e-7, 3e-7, LOAD), "p": (3e-7, 6e-7, LOAD)}
+    found = {}
+    # 1000 steps a period move delta under 1e-5 against 2000
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(schmitt, "STEPS", 1000)
+        for key, (n, p, load) in cases.items():
+            found[key] = schmitt.delta_with_delays(SIZES, made_up(n, p), AMPLITUDE, load)
+    return found
+
+
+def test_mirror_image_cell_has_equal_delays_and_no_duty_error(delays):
+    d = delays["equal"]
+    assert d.t_rise == pytest.approx(d.t_fall, abs=0.01e-9)
+    assert d.delta == pytest.approx(0.0, abs=1e-4)
+    assert d.v_bias == pytest.approx(0.5, abs=1e-4)
+    assert 1e-9 < d.t_rise < 1 / (4 * schmitt.F_CARRIER)
+    assert (d.v_h, d.v_l) == pytest.approx(tuple(schmitt.trip_points(SIZES, made_up())))
+
+
+def test_twice_the_capacitance_lengthens_both_edges(delays):
+    one, two = delays["equal"], delays["equal_2c"]
+    assert 1.2 < two.t_rise / one.t_rise < 2.0
+    assert two.t_fall == pytest.approx(two.t_rise, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("strong, weak, sign", [("n", "p", -1), ("p", "n", +1)])
+def test_stronger_side_has_the_faster_edge(delays, strong, weak, sign):
+    """The stronger side pulls its own edge in: the n side bpsk's fall, the p side its rise; the two
+    cells are mirror images, so their delays swap and delta changes sign."""
+    d, other = delays[strong], delays[weak]
+    faster, slower = (d.t_fall, d.t_rise) if strong == "n" else (d.t_rise, d.t_fall)
+    assert faster < slower - 0.5e-9
+    assert d.delta * sign > 0.005
+    assert d.delta == pytest.approx(-other.delta, abs=1e-4)
+    assert (d.t_rise, d.t_fall) == pytest.approx((other.t_fall, other.t_rise), abs=0.01e-9)
+    assert d.v_bias - 0.5 == pytest.approx(0.5 - other.v_bias, abs=1e-4)
+
+
+def test_limits_of_delta_with_delays():
+    params = made_up()
+    half = schmitt.trip_points(SIZES, params).hysteresis / 2
+    with pytest.raises(ValueError, match="half the hysteresis"):
+        schmitt.delta_with_delays(SIZES, params, half - 1e-3, LOAD)
+    with pytest.raises(ValueError, match="not be negative"):
+        schmitt.delta_with_delays(SIZES, params, AMPLITUDE, -1e-18)
+    for amplitude, f in ((0.0, 16e6), (AMPLITUDE, 0.0)):
+        with pytest.raises(ValueError, match="positive"):
+            schmitt.delta_with_delays(SIZES, params, amplitude, LOAD, f=f)
+    with pytest.raises(ValueError, match="MosSize|missing"):
+        schmitt.delta_with_delays({k: v for k, v in SIZES.items() if k != "p3"}, params, AMPLITUDE, LOAD)
+
+
+def test_a_transient_that_never_settles_raises(monkeypatch):
+    monkeypatch.setattr(schmitt, "STEPS", 400)
+    monkeypatch.setattr(schmitt, "MAX_PERIODS", 2)
+    monkeypatch.setattr(schmitt, "PERIODIC_V", 0.0)
+    with pytest.raises(ValueError, match="not periodic after 2 periods"):
+        schmitt.delta_with_delays(SIZES, made_up(), AMPLITUDE, LOAD)
+    monkeypatch.setattr(schmitt, "PERIODIC_V", 1e-4)
+    monkeypatch.setattr(schmitt, "SERVO_ITERATIONS", 0)
+    with pytest.raises(ValueError, match="did not settle"):
+        schmitt.delta_with_delays(SIZES, made_up(n_ispec=6e-7), AMPLITUDE, LOAD)
+
+
+# ---------------------------------------------------------------- delays against the schmitt bench
+
+BENCH_DELTA = 0.01
+
+
+@pytest.mark.parametrize("corner", ["sf_0c", "fs_100c"])
+def test_delta_with_delays_against_the_schmitt_bench(corner):
+    """The cell's sizing with one inv on bpsk, as the bench: delta within 0.01 of the bench's run
+    (tests/cases/sim_cells/results.toml), each delay within 2 ns of the bench's."""
+    from osslinkcells import sizes
+    from osslinkcells.analysis import sim_cells
+    bench = sim_cells.by_corner(sim_cells.read_results(CASES / "sim_cells" / "results.toml"))[corner]
+    found = sizes.load()
+    cell, inv = found["schmitt"], found["inv"]
+    params = functools.partial(fit.params, corner=corner, table=fit.load())
+    amplitude = 0.4 * schmitt.attenuation(1e-12, schmitt.input_capacitance(cell))
+    d = schmitt.delta_with_delays(cell, params, amplitude, schmitt.gate_capacitance(inv["n"]) + schmitt.gate_capacitance(inv["p"]))
+    assert d.delta == pytest.approx(bench["schmitt_delta"], abs=BENCH_DELTA)
+    assert d.t_rise * 1e9 == pytest.approx(bench["schmitt_t_rise_ns"], abs=2.0)
+    assert d.t_fall * 1e9 == pytest.approx(bench["schmitt_t_fall_ns"], abs=2.0)
+    assert d.v_bias == pytest.approx(bench["schmitt_v_bias_v"], abs=0.02)

@@ -115,3 +115,90 @@ def test_verdicts():
     assert second.verdict(True, False).startswith("stale")
     rows = [second.Row("a", "b", "1", "1", "0", "agrees", "r"), second.Row("a", "b", "1", "1", "0", "stale: x", "r")]
     assert second.stale(rows) and not second.stale(rows[:1])
+
+
+# ---------------------------------------------------------------- cell benches, link stand-in, hold
+
+def _dropped(tmp_path, name: str) -> Path:
+    """A committed producer's case without its first line (which says it is a test case)."""
+    text = (CASES / name).read_text()
+    path = tmp_path / Path(name).name
+    path.write_text(text.partition("\n")[2] if text.startswith("# A test case") else text)
+    return path
+
+
+def _pick(hold_units=(2, 1)):
+    from osslinkcells.analysis import hold, pick
+    loop = pick.loop_for(17, 20, 66)
+    design = pick.design_for(150e-9, 0.84, 0.0)
+    return pick.Pick(design, [], "c", "rc_servo", 66, 20, [], loop, hold=hold.Hold(*hold_units, 5e-15))
+
+
+def test_hold_rows_judge_each_case_and_refuse_another_hold(tmp_path):
+    from osslinkcells.analysis import sim_hold
+    path = _dropped(tmp_path, "sim_hold/results.toml")
+    results = second.load_checked(path, sim_hold.read_results, sim_hold.HoldError)
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("x")
+    results["run"]["sizing_sha256"] = second.sha256(sizing)
+    rows = second.hold_rows(_pick(), results, sizing)
+    assert len(rows) == 3 * len(results["cases"])
+    # tt_27c: the trip 396 ns against 419 simulated agrees; the peak 63 mV against 44.5 misses 15 %
+    assert (rows[0].verdict, rows[1].verdict, rows[2].verdict) == ("MISS", "agrees", "agrees")
+    with pytest.raises(SecondError, match="n_h"):
+        second.hold_rows(_pick((1, 1)), results, sizing)
+
+
+def _cells_data(delta_bench: float):
+    row = {"corner": "tt_27c", "clinv_v_m_v": 0.4798, "schmitt_delta": delta_bench}
+    return {"run": {"command": "c", "commit": "0123456789abcdef", "dirty": False, "sizing_sha256": "x"},
+            "corner": [row]}
+
+
+def test_cells_rows_just_inside_and_past_the_delta_band(table, corners, tmp_path):
+    from osslinkcells.analysis import schmitt
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("x")
+    data = _cells_data(0.0)
+    data["run"]["sizing_sha256"] = second.sha256(sizing)
+    tt = [corners["tt_27c"]]
+    for model, verdict in ((0.0099, "agrees"), (-0.0099, "agrees"), (0.0101, "MISS"), (-0.0101, "MISS")):
+        delays = {"tt_27c": schmitt.Delays(model, 5e-9, 4e-9, 0.5, 0.65, 0.4)}
+        rows = second.cells_rows(_pick(), table, tt, data, sizing, delays)
+        assert rows[-1].verdict == verdict
+    # the model's V_M within 10 mV of 479.8 mV at tt_27c
+    assert rows[0].verdict == "agrees"
+    with pytest.raises(SecondError, match="ss_0c"):
+        second.cells_rows(_pick(), table, [corners["ss_0c"]], data, sizing, delays)
+
+
+def test_link_rows_predict_the_stand_in(table, corners, tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("x")
+    case_ = {"corner": "tt_27c", "f_mhz": 16.0, "i_c_na": 594.6, "i_lim_na": 153.2, "v_m_dc_v": 0.4807,
+             "v_m_out_1_v": 0.5436, "v_m_out_2_v": 0.5436, "margin_mv": 168.1}
+    results = {"run": {"command": "c", "commit": "0123456789abcdef", "dirty": False,
+                       "sizing_sha256": second.sha256(sizing), "c_x_ff": 0.0}, "cases": [case_]}
+    rows = second.link_rows(_pick(), table, list(corners.values()), results, sizing, {"tt_27c": -0.003})
+    assert [r.figure for r in rows] == ["V_M, DC trip at the run's I_lim (mV)", "V_M in the run (mV)",
+                                        "decision margin (mV)"]
+    # a margin 50 mV off is a miss
+    case_["margin_mv"] = float(rows[2].predicted) + 50.0
+    assert second.link_rows(_pick(), table, list(corners.values()), results, sizing, {"tt_27c": -0.003})[2].verdict == "MISS"
+
+
+def test_ramp_rows_judge_each_case_at_its_own_levels(table, corners, tmp_path):
+    from osslinkcells.analysis import sim_ramp
+    path = _dropped(tmp_path, "sim_ramp/results_overlap.toml")
+    results = second.load_checked(path, sim_ramp.read_results, sim_ramp.RampError)
+    sizing = CASES / "sim_ramp" / "sizing.toml"
+    results["run"]["sizing_sha256"] = second.sha256(sizing)
+    rows = second.ramp_rows(table, list(corners.values()), results, sizing)
+    assert len(rows) == len(results["cases"])
+    assert all(r.verdict in ("agrees", "MISS") for r in rows)
+    # the cascode at tt_27c agrees (4.9 mV simulated), the bare x there misses (24.3 against 18.0)
+    found = {r.where.split(",")[0] + r.where.split(",")[2]: r.verdict for r in rows if "16 MHz" in r.where}
+    assert found["tt_27c cascode"] == "agrees" and found["tt_27c bare"] == "MISS"
+    results["cases"][0]["variant"] = "nocascode"
+    with pytest.raises(SecondError, match="nocascode"):
+        second.ramp_rows(table, list(corners.values()), results, sizing)

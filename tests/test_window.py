@@ -194,3 +194,110 @@ def test_clinv_fall_needs_a_rising_ramp():
         window.clinv_fall(c, 0.2e-6, 0.4, 0.0, 3e-15, 1.0)
     with pytest.raises(WindowError, match="rise"):
         window.clinv_fall(c, 0.2e-6, 0.4, -1e7, 3e-15, 1.0)
+
+
+# ---------------------------------------------------------------- the in-run V_M
+
+def _made_up_clinv() -> bias.Clinv:
+    n = ekv.Params("nfet_01v8_lvt", 0.35, "made_up", 27.0, 0.4, 1.4, 2e-7, 0.0, 0.0)
+    p = ekv.Params("pfet_01v8_lvt", 0.35, "made_up", 27.0, 0.4, 1.4, 0.8e-7, 0.0, 0.0)
+    return bias.Clinv(n, 0.42, p, 0.84, p, 0.42)
+
+
+def test_v_m_in_run_is_the_dc_trip_plus_the_ramp_over_the_fall():
+    c = _made_up_clinv()
+    v_m = bias.clinv_trip(c, 0.15e-6)
+    slope, c_out = 11.4e6, 3e-15
+    in_run = window.v_m_in_run(c, 0.15e-6, v_m, slope, c_out, 1.0)
+    assert in_run == pytest.approx(v_m + slope * window.clinv_fall(c, 0.15e-6, v_m, slope, c_out, 1.0), rel=1e-12)
+    assert in_run > v_m
+    # a faster ramp and a heavier out both carry the ramp further past the DC trip
+    assert window.v_m_in_run(c, 0.15e-6, v_m, 2 * slope, c_out, 1.0) > in_run
+    assert window.v_m_in_run(c, 0.15e-6, v_m, slope, 2 * c_out, 1.0) > in_run
+
+
+def test_v_m_in_run_limits():
+    c = _made_up_clinv()
+    window.v_m_in_run(c, 0.15e-6, 0.999, 11.4e6, 3e-15, 1.0)           # just under vdd
+    window.v_m_in_run(c, 0.15e-6, 0.45, 11.4e6, 1e-18, 1.0)            # the least load
+    with pytest.raises(WindowError, match="under vdd"):
+        window.v_m_in_run(c, 0.15e-6, 1.0, 11.4e6, 3e-15, 1.0)
+    with pytest.raises(WindowError, match="C_out"):
+        window.v_m_in_run(c, 0.15e-6, 0.45, 11.4e6, 0.0, 1.0)
+    with pytest.raises(WindowError, match="V_M"):
+        window.v_m_in_run(c, 0.15e-6, float("nan"), 11.4e6, 3e-15, 1.0)
+    with pytest.raises(WindowError, match="V_M"):
+        window.v_m_in_run(c, 0.15e-6, -0.01, 11.4e6, 3e-15, 1.0)
+    with pytest.raises(WindowError, match="rise"):
+        window.v_m_in_run(c, 0.15e-6, 0.45, 0.0, 3e-15, 1.0)
+
+
+# The clinv bench's circuit (limiter diode at I_lim, one inv load) on a linear ramp at the tt_27c slope
+# of the hand analysis report (I_c 595 nA into C_tot 52.3 fF: 11.4 mV/ns) from 0 V.
+SLOPE = 595e-9 / 52.3e-15
+RAMP_DECK = """clinv in-run V_M check, tt 27 C
+.lib {kit}/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+{clinv}
+{inv}
+vdd vdd 0 1.0
+vin in 0 pwl(0 0 5n 0 {t_top:.6g} 1.0)
+ilim vbias 0 {i_lim:g}
+{diode}
+xdut in out vbias vdd 0 clinv
+xload out j vdd 0 inv
+.control
+set num_threads=1
+tran 10p {t_end:.6g}
+meas tran v_m_run_v find v(in) when v(out)=0.5 fall=1
+dc vin 0 1.0 1m
+meas dc v_m_v when v(out)=0.5 fall=1
+.endc
+.end
+"""
+
+
+def test_v_m_in_run_against_ngspice(tmp_path, table):
+    import re
+    import shutil
+    import subprocess
+
+    from osslinkcells import sizes as sizing
+    from osslinkcells.analysis import fit
+    from osslinkcells.netlist import render
+    from osslinkcells.tech import kit_root, passives
+
+    assert shutil.which("ngspice"), "ngspice is not on PATH: the in-run V_M check needs it"
+    sizes = sizing.load()
+    clinv, inv = sizes["clinv"], sizes["inv"]
+    i_lim = clinv["i_lim_na"] * 1e-9
+    t_top = 5e-9 + 1.0 / SLOPE
+    shutil.copyfile(kit_root() / "libs.tech" / "combined" / "spinit", tmp_path / ".spiceinit")
+    (tmp_path / "ramp.sp").write_text(RAMP_DECK.format(
+        kit=kit_root(), clinv=render.render("clinv", sizes), inv=render.render("inv", sizes), t_top=t_top,
+        t_end=t_top + 10e-9, i_lim=i_lim, diode=render.mos("xmb", "vbias", "vbias", "vdd", "vdd", clinv["lim"])))
+    done = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, f"ngspice exited {done.returncode}: {log[-2000:]}"
+    found = dict(re.findall(r"^(v_m\w*_v)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    assert set(found) == {"v_m_run_v", "v_m_v"}, f"ngspice measured {found}: {log[-2000:]}"
+    design = bias.Design(wn=clinv["n"].w, ln=clinv["n"].l, wp=clinv["p"].w, lp=clinv["p"].l,
+                         wlim=clinv["lim"].w, llim=clinv["lim"].l)
+    c = bias.clinv_at(design, "tt_27c", table)
+    v_m = bias.clinv_trip(c, i_lim, 1.0)
+    # out carries the inv's gates only: no wiring or junctions in this run
+    c_out = sum(window.c_gate(passives.gate_cap_per_um2(size.model), size.w, size.l) for size in inv.values())
+    in_run = window.v_m_in_run(c, i_lim, v_m, SLOPE, c_out, 1.0)
+    # 10 mV: the offset above the DC trip is about 65 mV; half of C_out or of the slope moves it by 18 mV
+    assert in_run == pytest.approx(float(found["v_m_run_v"]), abs=0.010)
+    assert in_run - v_m == pytest.approx(float(found["v_m_run_v"]) - float(found["v_m_v"]), abs=0.010)
+
+
+def test_bounds_in_run_lowers_only_the_least_t_m():
+    lo, hi = window.bounds(16e6, 16e6, 0.01, 0.5e-9, 8e-9)
+    lo_run, hi_run = window.bounds_in_run(16e6, 16e6, 0.01, 0.5e-9, 8e-9, 7e-9)
+    assert lo_run == pytest.approx(lo - 7e-9)
+    assert hi_run == hi
+    assert window.bounds_in_run(16e6, 16e6, 0.01, 0.5e-9, 8e-9, 0.0) == (lo, hi)
+    with pytest.raises(window.WindowError):
+        window.bounds_in_run(16e6, 16e6, 0.01, 0.5e-9, 8e-9, -1e-12)

@@ -161,9 +161,10 @@ class Point:
 
 
 def clinv_at(design: Design, corner: str, table: dict) -> Clinv:
-    return Clinv(fit.params(NFET, design.ln, corner, table), design.wn,
-                 fit.params(PFET, design.lp, corner, table), design.wp,
-                 fit.params(PFET, design.llim, corner, table), design.wlim)
+    """The clinv's devices, each from the fit at its drawn W and L."""
+    return Clinv(fit.params(NFET, design.ln, corner, table, w=design.wn), design.wn,
+                 fit.params(PFET, design.lp, corner, table, w=design.wp), design.wp,
+                 fit.params(PFET, design.llim, corner, table, w=design.wlim), design.wlim)
 
 
 def typical(corners: list[dict]) -> dict:

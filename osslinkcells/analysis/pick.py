@@ -7,9 +7,10 @@ import math
 import sys
 from pathlib import Path
 
+from .. import protocol
 from ..primitives.mos import MosSize
 from ..tech import passives
-from . import bias, clk2f, ekv, fit, power, ramp, reference, schmitt, window
+from . import bias, cascode, clk2f, ekv, fit, hold, power, ramp, reference, schmitt, window
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "design" / "sizing.toml"
@@ -92,9 +93,34 @@ FREQUENCIES = (11e6, 14e6, 16e6, 18e6, 21e6)
 POWER_CORNERS = ("tt_27c", "ff_100c", "fs_100c")
 ACQUIRE_PERIODS = 256      # carrier periods of the acquisition model's runs
 RANGE_FREQUENCIES = (14e6, 16e6, 18e6)
+# The hold: the fewest source units, then the fewest MIM units, whose ramp stays MARGIN_LOCKED under
+# V_M in normal operation and trips within HOLD_LOSS_MAX of the carrier's loss.
+HOLD_CANDIDATES = {"n_h": (1, 2, 3, 4, 6, 8), "c_units": (1, 2, 4)}
+MARGIN_LOCKED = 0.060      # V: the locked decision margin, the hold's yardstick as well
+HOLD_LOSS_MAX = 1e-6       # s: half of the 2 us after the loss from which no ph_tr fall may come
+R_SERVO = 10e6             # ohm: the input servo of the schmitt bench, until the front end is sized
+HOLD_RESET = MosSize(NFET, 0.42, 0.35)
+# Range edges: the window is searched from RANGE_FLOOR to RANGE_CEILING; EDGE_STEPS halvings
+RANGE_FLOOR = 5e6
+RANGE_CEILING = 40e6
+EDGE_STEPS = 12
+# The ramp core: a pfet cascode between the source units' drains and the switches, its gate from a
+# diode fed by CASCODE_UNITS units; each released capacitor's reset stays on t_ov after its switch
+# closes, through two long inverters (RESET_DELAY). The chain's delay, least and greatest over seven
+# corners in an ngspice run of it (not yet a bench of ours: signoff/pending), and the delay it adds
+# before the reset comes on.
+RAMP_CORE = {"cascode": cascode.CASCODE, "cascode_diode": cascode.CASCODE_DIODE}
+CASCODE_UNITS = cascode.CASCODE_UNITS
+RESET_DELAY = {"n": MosSize(NFET, 0.42, 2.0), "p": MosSize(PFET, 0.42, 2.0)}
+T_OV_LEAST = 4.0e-9
+T_OV_GREATEST = 8.4e-9
+RESET_ON_DELAY = 4.2e-9
 # Least window margin over 14 to 18 MHz: the analysis's known errors in delta (the Schmitt's delays)
 # and in V_M (the device fit) are each worth 2 to 3 ns of t_M.
 MARGIN_MIN = 3e-9
+# The centred t_M / T never falls under this: an overshoot of I_c by TARGET_FLOOR / 0.5 - 1 (20 %) at
+# power-up would enter the clk2f source's runaway, where the schematic runs overshot by 6 %.
+TARGET_FLOOR = 0.60
 
 
 class SizingError(ValueError):
@@ -125,13 +151,25 @@ class CornerFigures:
     after_stretched_peak: float
     v_ceil: float
     margin_v: float
+    v_m_run: float = 0.0
+    t_ov_least: float = 0.0
+    t_ov_greatest: float = 0.0
+
+    def bounds(self, f: float) -> tuple[float, float]:
+        """The window at carrier f with this corner's delta, t_r, t_d, t_clinv and overlap (s)."""
+        lo, hi = window.bounds_in_run(f, f, abs(self.delta), self.t_r, self.t_d, self.t_clinv)
+        return lo - self.t_ov_least, hi - self.t_ov_greatest
 
 
-def c_out_clinv(design: bias.Design) -> float:
-    """clinv out: the inv input gates (C_ox W L), clinv drains (estimate) and wiring."""
+C_DRAINS_CLINV = 0.5e-15   # clinv out: its own drains (estimate)
+
+
+def c_out_clinv(design: bias.Design, schematic: bool = False) -> float:
+    """clinv out: the inv input gates (C_ox W L), and unless `schematic` (no junctions, no wiring) the
+    clinv's drains and wiring (estimates)."""
     cn, cp = passives.gate_cap_per_um2(NFET), passives.gate_cap_per_um2(PFET)
     gates = cn * INV["n"].w * INV["n"].l + cp * INV["p"].w * INV["p"].l
-    return gates + 0.5e-15 + C_WIRE_NET
+    return gates if schematic else gates + C_DRAINS_CLINV + C_WIRE_NET
 
 
 def c_par(design: bias.Design) -> float:
@@ -159,31 +197,76 @@ def schmitt_deltas(table: dict, corners: list[dict], amplitude: float = AMPLITUD
     return found
 
 
+def bpsk_load() -> float:
+    """bpsk's load in the block beyond the Schmitt's own (F): the steering switch and reset it drives,
+    the inverter to bpsk_b, the clk2f source's edge inverter, wiring."""
+    gates = [SWITCH, RESET, INV["n"], INV["p"], CLK2F["edge_n"], CLK2F["edge_p"]]
+    return sum(schmitt.gate_capacitance(g) for g in gates) + 2 * C_WIRE_NET
+
+
+def schmitt_delays(table: dict, corners: list[dict], amplitude: float = AMPLITUDE, c_load: float | None = None,
+                   f: float = F_CARRIER) -> dict[str, schmitt.Delays]:
+    """Per corner: delta with the Schmitt's rise and fall delays under the low-pass servo, bpsk loaded as
+    in the block (or by c_load), `amplitude` at vin."""
+    att = schmitt.attenuation(C_C, schmitt.input_capacitance(SCHMITT))
+    load = bpsk_load() if c_load is None else c_load
+    found = {}
+    for corner in corners:
+        params = functools.partial(fit.params, corner=corner["name"], table=table)
+        found[corner["name"]] = schmitt.delta_with_delays(SCHMITT, params, amplitude * att, load, corner["vdd"], f)
+    return found
+
+
 def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, table: dict,
-                   delta: float, f: float = F_CARRIER, point=None) -> CornerFigures:
+                   delta: float, f: float = F_CARRIER, point=None, c_x: float = C_X,
+                   ideal_source: bool = False, c_out: float | None = None, n_c: int | None = None) -> CornerFigures:
     """Every window figure of one corner (window, ramp, bias); `point` (t_M, I_c, V_M, C_tot, i_ref)
-    from the reference under scheme (c), else from bias.t_m."""
+    from the reference under scheme (c), else from bias.t_m. With n_c, the ramp core as picked: the
+    cascode's ceiling and pedestal, the reset's overlap. ideal_source: an ideal I_c (a bench's) into
+    the switches, no ceiling below vdd, C_x on x, no overlap."""
     f_lo, f_hi = window.range_limits()
     vdd = corner["vdd"]
     if point is None:
         point = bias.t_m(design, scheme, corner, table, free)
     c = bias.clinv_at(design, corner["name"], table)
     # The ramp: source, switches, ceiling, pedestal.
-    p_sw = fit.params(PFET, SWITCH.l, corner["name"], table)
-    p_src = fit.params(PFET, SOURCE_L, corner["name"], table)
+    p_sw = fit.params(PFET, SWITCH.l, corner["name"], table, w=SWITCH.w)
+    p_src = fit.params(PFET, SOURCE_L, corner["name"], table, w=REF_UNIT.w)
     w_src = 0.42 * max(1, round(point.i_c / 10e-9))   # mirror units of about 10 nA
     normal = point.i_c * (0.5 + delta) / f / point.c_tot
     v_floor = ramp.switch_node(p_sw, SWITCH.w, point.i_c, vdd, min(normal, 0.9 * vdd))
     top = min(2 * normal, 0.85 * vdd)
     v_switch = max(ramp.switch_node(p_sw, SWITCH.w, point.i_c, vdd, top) - top, 0.0)
-    v_ceil = ramp.ceiling(vdd, ekv.vdsat(p_src, w_src, point.i_c), v_switch)
-    halves = ramp.half_cycles(point.i_c, point.c_tot, C_X, f, vdd, v_ceil, abs(delta),
+    v_ceil = vdd if ideal_source else ramp.ceiling(vdd, ekv.vdsat(p_src, w_src, point.i_c), v_switch)
+    halves = ramp.half_cycles(point.i_c, point.c_tot, c_x, f, vdd, v_ceil, abs(delta),
                               v_floor=v_floor, v_switch=v_switch)
+    t_ov_least = t_ov_greatest = reset_on = 0.0
+    if n_c is not None and not ideal_source:
+        # the ramp core: each half ramps t_ov less; the least t_ov leaves the greatest pedestal
+        t_ov_least, t_ov_greatest, reset_on = T_OV_LEAST, T_OV_GREATEST, RESET_ON_DELAY
+        core = cascode.figures(corner, fit.params(PFET, REF_UNIT.l, corner["name"], table, w=REF_UNIT.w), p_sw,
+                               *(fit.params(PFET, size.l, corner["name"], table, w=size.w)
+                                 for size in (cascode.CASCODE, cascode.CASCODE_DIODE)),
+                               point.i_c, point.v_m, point.c_tot, f, n_c=n_c, unit=REF_UNIT, switch=SWITCH,
+                               delta=delta, t_ov=t_ov_least)
+        v_ceil = min(core.ceiling, vdd)
+        slope = point.i_c / point.c_tot
+        normal = min(slope * ((0.5 + abs(delta)) / f - t_ov_least), v_ceil)
+        stretched = min(slope * ((1.0 - abs(delta)) / f - t_ov_greatest), v_ceil)
+        # x and y settled below their rest levels would step the ramp down, which only helps: taken as none
+        pedestal = max(core.pedestal, 0.0)
+        halves = dataclasses.replace(halves, normal=normal, stretched=stretched,
+                                     normal_after_stretched=min(normal + pedestal, v_ceil),
+                                     pedestal_stretched=pedestal, pedestal_normal=max(core.pedestal_normal, 0.0))
     t_r = point.c_tot * halves.pedestal_stretched / point.i_c
     # Delays from the ramp's crossing of V_M to ph_tr, and the recovery bound.
-    c_out = c_out_clinv(design)
-    t_clinv = window.clinv_fall(c, point.i_ref, point.v_m, point.i_c / point.c_tot, c_out, vdd)
-    pn, pp = fit.params(NFET, INV["n"].l, corner["name"], table), fit.params(PFET, INV["p"].l, corner["name"], table)
+    c_out = c_out_clinv(design) if c_out is None else c_out
+    # The link bench's V_M: the ramp's level when the clinv's output crosses vdd/2
+    slope = point.i_c / point.c_tot
+    v_m_run = window.v_m_in_run(c, point.i_ref, point.v_m, slope, c_out, vdd)
+    t_clinv = (v_m_run - point.v_m) / slope
+    pn = fit.params(NFET, INV["n"].l, corner["name"], table, w=INV["n"].w)
+    pp = fit.params(PFET, INV["p"].l, corner["name"], table, w=INV["p"].w)
     i_on = min(window.on_current(pn, INV["n"].w, vdd), window.on_current(pp, INV["p"].w, vdd))
     c_nor_in = passives.gate_cap_per_um2(NFET) * 0.42 * 0.35 + passives.gate_cap_per_um2(PFET) * 0.84 * 0.35
     t_inv = window.gate_delay(c_nor_in + C_WIRE_NET, i_on, vdd)
@@ -192,20 +275,23 @@ def corner_figures(design: bias.Design, scheme: str, free: float, corner: dict, 
     t_d = t_clinv + t_inv + t_nor + t_setup
     if scheme == "c":
         # t_M follows the period: the window of f alone
-        lo, hi = window.bounds(f, f, abs(delta), t_r, t_d)
+        lo, hi = window.bounds_in_run(f, f, abs(delta), t_r, t_d, t_clinv)
     else:
-        lo, hi = window.bounds(f_lo, f_hi, abs(delta), t_r, t_d)
-    p_reset = fit.params(NFET, RESET.l, corner["name"], table)
-    t_reset = point.c_tot * max(halves.stretched - point.v_m / 2, 0.0) / window.on_current(p_reset, RESET.w, vdd)
+        lo, hi = window.bounds_in_run(f_lo, f_hi, abs(delta), t_r, t_d, t_clinv)
+    # the ramp starts t_ov into each half: a trip at t_ov + t_M
+    lo, hi = lo - t_ov_least, hi - t_ov_greatest
+    p_reset = fit.params(NFET, RESET.l, corner["name"], table, w=RESET.w)
+    t_reset = (reset_on + point.c_tot * max(halves.stretched - point.v_m / 2, 0.0)
+               / window.on_current(p_reset, RESET.w, vdd))
     vbias_sg = bias.diode_vgs(c.lim, c.wlim, point.i_ref)
     i_pu = bias.pullup(c, 0.0, vdd / 2, vbias_sg, vdd)
     recovery = t_reset + window.t_recover(c_out, i_pu, vdd) + t_inv + t_nor
-    margin_v = min(point.v_m - halves.normal_after_stretched, halves.stretched - point.v_m)
+    margin_v = protocol.decision_margin([halves.normal, halves.normal_after_stretched], [halves.stretched], v_m_run)
     return CornerFigures(corner["name"], point.v_m, point.i_ref, point.i_c, point.c_tot, point.t_m, delta,
                          t_r, t_d, t_clinv, lo, hi, window.margin(point.t_m, lo, hi),
                          window.f_low(point.t_m, abs(delta), t_r), window.f_high(point.t_m, abs(delta), t_d),
                          recovery, 0.0, halves.normal, halves.stretched, halves.normal_after_stretched,
-                         v_ceil, margin_v)
+                         v_ceil, margin_v, v_m_run, t_ov_least, t_ov_greatest)
 
 
 def mirror_units(k: float, step_max: float = STEP_MAX) -> tuple[int, int]:
@@ -239,6 +325,8 @@ class Pick:
     loop: reference.Loop | None = None
     loops_tried: list[tuple] = dataclasses.field(default_factory=list)   # (n_t, C_h, C_P, zeta, ripple, settle)
     points: list[reference.Point] = dataclasses.field(default_factory=list)
+    hold: hold.Hold | None = None
+    target: float = clk2f.TARGET
 
 
 def worst(rows: list, key) -> object:
@@ -260,8 +348,8 @@ def loop_for(n_1: int, n_s: int, n_c: int, n_t: int = 1, c_h_units: int = 4, c_p
 
 
 def size_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: list[dict],
-              f: float = F_CARRIER) -> reference.Loop:
-    """n_1 so that I_1 = I_lim at the typical corner; N_c / N_s so that t_M / T is centred on TARGET
+              f: float = F_CARRIER, target: float = clk2f.TARGET) -> reference.Loop:
+    """n_1 so that I_1 = I_lim at the typical corner; N_c / N_s so that t_M / T is centred on `target`
     over the corners (half-way between the least and greatest), N_c >= 50."""
     typ = bias.typical(corners)
     for _ in range(3):
@@ -270,7 +358,7 @@ def size_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: l
         loop = dataclasses.replace(loop, n_1=n_1)
         ratios = [reference.solve(loop, design, c, table, f).ratio for c in corners]
         mid = 0.5 * (min(ratios) + max(ratios))
-        k = loop.n_c / loop.n_s * mid / clk2f.TARGET
+        k = loop.n_c / loop.n_s * mid / target
         n_c, n_s = mirror_units(k)
         loop = dataclasses.replace(loop, n_c=n_c, n_s=n_s)
     return loop
@@ -279,7 +367,7 @@ def size_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: l
 def rows_c(design: bias.Design, loop: reference.Loop, table: dict, corners: list[dict], deltas: dict,
            f: float = F_CARRIER) -> tuple[list[CornerFigures], list[reference.Point]]:
     points = [reference.solve(loop, design, c, table, f) for c in corners]
-    rows = [corner_figures(design, "c", 1.0, c, table, deltas[c["name"]], f=f, point=pt)
+    rows = [corner_figures(design, "c", 1.0, c, table, deltas[c["name"]], f=f, point=pt, n_c=loop.n_c)
             for c, pt in zip(corners, points)]
     t_min = min(r.t_m for r in rows)
     for r in rows:
@@ -288,7 +376,7 @@ def rows_c(design: bias.Design, loop: reference.Loop, table: dict, corners: list
 
 
 def pick_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: list[dict],
-              candidates: dict = LOOP_CANDIDATES) -> tuple[reference.Loop, list[tuple]]:
+              candidates: dict = LOOP_CANDIDATES, target: float = clk2f.TARGET) -> tuple[reference.Loop, list[tuple]]:
     """The loop filter: of the (n_t, C_h, C_P) that keep zeta >= ZETA_MIN and the ripple under RIPPLE_MAX at
     every corner and carrier frequency, the one with the least worst power-up settling (then the fewest units)."""
     best, tried = None, []
@@ -296,7 +384,7 @@ def pick_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: l
         for c_h in candidates["c_h_units"]:
             for c_p in candidates["c_p_units"]:
                 trial = size_loop(design, dataclasses.replace(loop, n_t=n_t, c_h_units=c_h, c_p_units=c_p),
-                                  table, corners)
+                                  table, corners, target=target)
                 zeta, ripple = math.inf, 0.0
                 for c in corners:
                     for f in FREQUENCIES:
@@ -320,19 +408,39 @@ def pick_loop(design: bias.Design, loop: reference.Loop, table: dict, corners: l
 
 
 def frequency_margins(rows: list[CornerFigures], loop: reference.Loop, design: bias.Design, table: dict,
-                      corners: list[dict], frequencies=FREQUENCIES) -> dict[str, list[float]]:
-    """Per corner, the window margin at each carrier frequency: t_M from the reference's t_M / T at f,
-    the window of f alone with delta, t_r and t_d of 16 MHz."""
+                      corners: list[dict], frequencies=FREQUENCIES, scale: float = 1.0) -> dict[str, list[float]]:
+    """Per corner, the window margin at each carrier frequency: t_M from the reference's t_M / T at f (times
+    `scale`, a re-centring not yet sized), the window of f alone with delta, t_r and t_d of 16 MHz."""
     by_name = {c["name"]: c for c in corners}
     found = {}
     for row in rows:
         margins = []
         for f in frequencies:
             x = reference.solve(loop, design, by_name[row.corner], table, f).ratio
-            lo, hi = window.bounds(f, f, abs(row.delta), row.t_r, row.t_d)
-            margins.append(window.margin(x / f, lo, hi))
+            lo, hi = row.bounds(f)
+            margins.append(window.margin(scale * x / f, lo, hi))
         found[row.corner] = margins
     return found
+
+
+def balanced_scale(rows: list[CornerFigures], steps: int = 60) -> float:
+    """The scale s of every corner's t_M that maximises the least window margin, min over the rows of
+    min(s t_M - lo, hi - s t_M), with lo and hi held: where the least of each side meet."""
+    if not rows:
+        raise SizingError("no rows to centre")
+
+    def gap(s: float) -> float:
+        return min(s * r.t_m - r.lo for r in rows) - min(r.hi - s * r.t_m for r in rows)
+    lo, hi = 0.5, 2.0
+    if gap(lo) > 0 or gap(hi) < 0:
+        raise SizingError("the window's two sides do not meet for a scale of t_M within 0.5 to 2")
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if gap(mid) < 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
 
 
 def least_margins(margins: dict[str, list[float]], frequencies=FREQUENCIES) -> dict[float, float]:
@@ -357,11 +465,16 @@ def choose(tried: list[tuple]) -> int:
     return max(alive, key=lambda k: tried[k][0])
 
 
-def pick(table: dict, corners: list[dict], deltas_all: dict, candidates: dict = CANDIDATES) -> Pick:
+def pick(table: dict, corners: list[dict], deltas_all: dict, candidates: dict = CANDIDATES,
+         delays: dict | None = None) -> Pick:
     """Scheme (c): I_lim and the clinv pfet by `choose`, t_M / T centred on TARGET by the mirror ratio,
-    then the loop filter."""
+    then the loop filter. delta per corner from `delays` (the Schmitt's delays in) where given."""
     input_bias = pick_input_bias(deltas_all)
     deltas = {name: row[input_bias].delta for name, row in deltas_all.items()}
+    if delays is not None:
+        if input_bias != "rc_servo":
+            raise SizingError(f"delta with delays is modelled under the rc servo, not {input_bias}")
+        deltas = {name: d.delta for name, d in delays.items()}
     typ = bias.typical(corners)
     found, tried = [], []
     start = loop_for(1, 14, 52)
@@ -370,19 +483,27 @@ def pick(table: dict, corners: list[dict], deltas_all: dict, candidates: dict = 
             design = design_for(i_lim, wp, 0.0)
             loop = size_loop(design, start, table, corners)
             rows, _ = rows_c(design, loop, table, corners, deltas)
-            least = least_margins(frequency_margins(rows, loop, design, table, corners))
+            # judged as rule 4 will centre it: every t_M scaled
+            scale = max(TARGET_FLOOR / clk2f.TARGET, balanced_scale(rows))
+            least = least_margins(frequency_margins(rows, loop, design, table, corners, scale=scale))
             in_range = min(least[f] for f in RANGE_FREQUENCIES)
             ends = min(least[FREQUENCIES[0]], least[FREQUENCIES[-1]])
-            left = worst(rows, lambda r: r.recovery_left).recovery_left
+            left = worst(rows, lambda r: r.recovery_left).recovery_left - (1 - scale) * min(r.t_m for r in rows)
             p_ref = reference.supply_current(reference.solve(loop, design, typ, table, F_CARRIER)) * typ["vdd"]
             found.append((design, loop))
             tried.append((i_lim, wp, in_range, ends, left, p_ref))
     k = choose([t[2:] for t in tried])
     design, loop = found[k]
-    loop, loops_tried = pick_loop(design, loop, table, corners)
+    # centre t_M between the window's sides at 16 MHz: the in-run V_M lowers the least t_M by t_clinv
+    target = clk2f.TARGET
+    for _ in range(2):
+        rows, _ = rows_c(design, loop, table, corners, deltas)
+        target = max(TARGET_FLOOR, target * balanced_scale(rows))
+        loop = size_loop(design, loop, table, corners, target=target)
+    loop, loops_tried = pick_loop(design, loop, table, corners, target=target)
     design = dataclasses.replace(design, k=loop.n_c / loop.n_s)
     rows, points = rows_c(design, loop, table, corners, deltas)
-    return Pick(design, rows, "c", input_bias, loop.n_c, loop.n_s, tried, loop, loops_tried, points)
+    return Pick(design, rows, "c", input_bias, loop.n_c, loop.n_s, tried, loop, loops_tried, points, target=target)
 
 
 def scheme_table(table: dict, corners: list[dict], design: bias.Design, f: float = F_CARRIER) -> dict:
@@ -411,13 +532,17 @@ def gate_cap(size: MosSize) -> float:
     return passives.gate_cap_per_um2(size.model) * size.w * size.l * size.fingers
 
 
-def clk2f_load() -> float:
-    """The pulse's load in the reference: its clock inverter, the reset and the pass gate, wiring (F)."""
-    return (gate_cap(REF_CLK["n"]) + gate_cap(REF_CLK["p"]) + gate_cap(REF_RESET) + gate_cap(REF_PASS_P)
+def clk2f_load(with_hold: bool = True) -> float:
+    """The pulse's load: the reference's clock inverter, reset and pass gate, wiring, and with the hold
+    its reset and its latch's clock (a dff's clock inverter) (F)."""
+    load = (gate_cap(REF_CLK["n"]) + gate_cap(REF_CLK["p"]) + gate_cap(REF_RESET) + gate_cap(REF_PASS_P)
             + gate_cap(REF_PASS_N) + 2 * C_WIRE_NET)
+    if with_hold:
+        load += gate_cap(HOLD_RESET) + gate_cap(DFF["n"]) + gate_cap(DFF["p"]) + 2 * C_WIRE_NET
+    return load
 
 
-def clk2f_power(vdd: float, f: float = F_CARRIER, flips: float = FLIPS) -> float:
+def clk2f_power(vdd: float, f: float = F_CARRIER, flips: float = FLIPS, with_hold: bool = True) -> float:
     """Switching of the merged source (W): each input edge runs its chain once (input inverter, the
     long inverters, the delayed inverter and the gate inputs each move once), each event charges and
     empties the and-or-invert, the output and the pulse's load once; bpsk has 2 - p edges a period,
@@ -427,7 +552,7 @@ def clk2f_power(vdd: float, f: float = F_CARRIER, flips: float = FLIPS) -> float
     pair = {kind: gate_cap(CLK2F[f"{kind}_n"]) + gate_cap(CLK2F[f"{kind}_p"]) for kind in ("edge", "delay", "gate", "out")}
     chain = (CLK2F_STAGES * pair["delay"] + 2 * pair["edge"] + 4 * pair["gate"] / 2
              + (CLK2F_STAGES + 2) * C_WIRE_NET)
-    pulse = pair["out"] + 3 * C_WIRE_NET + clk2f_load()
+    pulse = pair["out"] + 3 * C_WIRE_NET + clk2f_load(with_hold)
     edges = (2 - flips) + 2 * flips
     return power.switching(chain, vdd, edges * f / 2) + power.switching(pulse, vdd, 2 * f)
 
@@ -452,7 +577,10 @@ def power_budget(pick_: Pick, table: dict, corner: dict, i_c_scale: float = 1.0,
         # every half-cycle trips (t_M < T/2): each clinv holds I_lim for T/2 - t_M of each of its halves
         clinv_on = power.duty_current(row.i_ref, max(0.5 / f - t_m, 0.0), 1 / f) * 2
         toggles = 2 * f
-    p_ref = power.static(vdd, reference.supply_current(point))
+    # the reference and the cascode's bias, CASCODE_UNITS units of I_c / N_c
+    p_ref = power.static(vdd, reference.supply_current(point) + CASCODE_UNITS * row.i_c / pick_.loop.n_c)
+    # the hold ramp: its units' current flows all the time
+    p_hold = power.static(vdd, pick_.hold.n_h * i_c / pick_.loop.n_c) if pick_.hold else 0.0
     # switching nets at the carrier: bpsk and bpsk_b (switch gates, inv, DFF D), wiring
     c_bpsk = cp * SWITCH.w * SWITCH.l + cn * RESET.w * RESET.l + cn * 0.42 * 0.35 + cp * 0.42 * 0.35 + 2 * C_WIRE_NET
     c_digital = 2 * c_bpsk
@@ -463,14 +591,14 @@ def power_budget(pick_: Pick, table: dict, corner: dict, i_c_scale: float = 1.0,
     # of the period at the on-current of its input stack at the centre)
     params = functools.partial(fit.params, corner=corner["name"], table=table)
     trips = schmitt.trip_points(SCHMITT, params, vdd)
-    p_n = params(NFET, SCHMITT["n1"].l)
+    p_n = params(NFET, SCHMITT["n1"].l, w=SCHMITT["n1"].w)
     i_cross = float(ekv.ids1(p_n, SCHMITT["n1"].w / 2, trips.centre, vdd / 2))
     c_schmitt = schmitt.input_capacitance(SCHMITT) * 0.25 + 3 * C_WIRE_NET
     p_schmitt = power.static(vdd, 0.1 * i_cross) + power.switching(c_schmitt, vdd, f)
     return [
         power.Part("I_c ramp current", p_ramp, 1.0e-6),
         power.Part("reference, mirrors, start-up, loop filter", p_ref, 0.4e-6),
-        power.Part("clk2f source (no detector, no hold yet)", clk2f_power(vdd, f), 2.0e-6),
+        power.Part("clk2f source and the hold", clk2f_power(vdd, f) + p_hold, 2.0e-6),
         power.Part("Schmitt and its input bias", p_schmitt, 0.6e-6),
         power.Part("current-limited inverters", power.static(vdd, clinv_on), 0.3e-6),
         power.Part("switches, inverters, NOR, DFF (switching)", p_switch, 1.5e-6),
@@ -494,8 +622,8 @@ def least_amplitude(row: CornerFigures, trips: schmitt.Trips, input_bias: str, v
             return False
         if delta >= 0.5:
             return False
-        lo, hi = window.bounds(f, f, delta, row.t_r, row.t_d)
-        return lo < row.t_m < hi
+        lo, hi = window.bounds_in_run(f, f, delta, row.t_r, row.t_d, row.t_clinv)
+        return lo - row.t_ov_least < row.t_m < hi - row.t_ov_greatest
 
     a = 1.0
     if not holds(a):
@@ -577,6 +705,7 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         f"n_s = {loop.n_s}                        # units into g",
         f"n_c = {loop.n_c}                        # units of I_c",
         f"n_t = {loop.n_t}                         # units into the OTA's tail diode",
+        f"t_m_over_t = {pick_.target:.4f}              # t_M / T the mirror centres over the corners",
         f"c_s_units = {loop.c_s_units}",
         f"c_h_units = {loop.c_h_units}",
         f"c_p_units = {loop.c_p_units}                 # C_P from vbias to vdd",
@@ -588,8 +717,180 @@ def write_sizing(pick_: Pick, path: Path = SIZING) -> None:
         "# delay of `stages` long inverters (odd); edge inverts the inputs and the chains' ends",
     ]
     lines += [f"{name} = {_size(size)}" for name, size in CLK2F.items()]
-    lines += [f"stages = {CLK2F_STAGES}", ""]
+    lines += [f"stages = {CLK2F_STAGES}"]
+    lines += [
+        "",
+        "[ramp_core]",
+        "# cascode from the source units' drains (y) to x, its gate on vcas from a diode fed by cascode_units",
+        "# units and sunk by a copy of the OTA's tail diode; each released capacitor's reset stays on t_ov_ns",
+        "# after its switch closes, through two inverters of reset_delay (the chain's least delay)",
+    ]
+    lines += [f"{name} = {_size(size)}" for name, size in RAMP_CORE.items()]
+    lines += [f"cascode_units = {CASCODE_UNITS}",
+              f"reset_delay_n = {_size(RESET_DELAY['n'])}",
+              f"reset_delay_p = {_size(RESET_DELAY['p'])}",
+              f"t_ov_ns = {T_OV_LEAST * 1e9:g}"]
+    if pick_.hold is not None:
+        lines += [
+            "",
+            "[hold]",
+            "# n_h source units (the reference's unit on vbias) into c_units MIM units, reset by every clk2f",
+            "# pulse, judged by a clinv; a latch clocked by clk2f keeps it held between the relaxation's edges",
+            f"n_h = {pick_.hold.n_h}",
+            f"c_units = {pick_.hold.c_units}",
+            f"reset = {_size(HOLD_RESET)}",
+        ]
+    lines += [""]
     path.write_text("\n".join(lines))
+
+
+def hold_c_par(design: bias.Design) -> float:
+    """The hold ramp's own C_par: its clinv's gates, the reset's junction and wiring (an estimate)."""
+    cn, cp = passives.gate_cap_per_um2(NFET), passives.gate_cap_per_um2(PFET)
+    return cn * design.wn * design.ln + cp * design.wp * design.lp + C_JUNCTIONS_OUT + C_WIRE_NET
+
+
+def relaxation(table: dict, corners: list[dict]) -> dict[str, tuple[float, float]]:
+    """Per corner, the halves (s) of the Schmitt and its servo without a carrier (vin held at 0)."""
+    tau = R_SERVO * (C_C + schmitt.input_capacitance(SCHMITT))
+    found = {}
+    for corner in corners:
+        params = functools.partial(fit.params, corner=corner["name"], table=table)
+        trips = schmitt.trip_points(SCHMITT, params, corner["vdd"])
+        found[corner["name"]] = hold.relaxation_halves(trips.v_h, trips.v_l, corner["vdd"], tau)
+    return found
+
+
+def frequency_points(pick_: Pick, table: dict, corners: list[dict], frequencies=FREQUENCIES) -> dict:
+    """The reference's operating point at every corner and carrier frequency, by (corner, f)."""
+    return {(c["name"], f): reference.solve(pick_.loop, pick_.design, c, table, f)
+            for c in corners for f in frequencies}
+
+
+def hold_rows(unit: hold.Hold, pick_: Pick, points: dict) -> list[hold.Figures]:
+    """The hold at every (corner, f) of `points`: t_M and I_c from the reference at f, the chain's
+    delay t_d and delta of 16 MHz."""
+    c_unit = pick_.loop.cap(1)
+    by_name = {r.corner: r for r in pick_.rows}
+    rows = []
+    for (corner, f), point in points.items():
+        row = by_name[corner]
+        rows.append(hold.figures(unit, corner, f, point.i_c, pick_.loop.n_c, c_unit, point.v_m, point.t_m,
+                                 row.t_d + row.t_ov_greatest, row.delta))
+    return rows
+
+
+def pick_hold(pick_: Pick, table: dict, corners: list[dict], candidates: dict = HOLD_CANDIDATES
+              ) -> tuple[hold.Hold, list[hold.Figures], list[tuple]]:
+    """The hold of the fewest source units, then the fewest MIM units, that `hold.meets` at every corner
+    and frequency; tried rows are (n_h, c_units, least margin, greatest trip after the loss, met)."""
+    halves = relaxation(table, corners)
+    half_min = min(min(pair) for pair in halves.values())
+    c_par = hold_c_par(pick_.design)
+    points = frequency_points(pick_, table, corners)
+    tried, chosen = [], None
+    for n_h in candidates["n_h"]:
+        for units in candidates["c_units"]:
+            unit = hold.Hold(n_h, units, c_par)
+            rows = hold_rows(unit, pick_, points)
+            met = hold.meets(rows, MARGIN_LOCKED, HOLD_LOSS_MAX, half_min)
+            tried.append((n_h, units, hold.worst(rows, lambda r: r.margin).margin,
+                          max(r.t_loss for r in rows), met))
+            if met and chosen is None:
+                chosen = (unit, rows)
+    if chosen is None:
+        raise SizingError("no hold keeps its peak under V_M and trips in time at every corner")
+    return chosen[0], chosen[1], tried
+
+
+def edge(margin_at, inside: float, outside: float, steps: int = EDGE_STEPS) -> float:
+    """The carrier frequency between `inside` (margin > 0) and `outside` (margin <= 0) where the
+    window closes, by halving; SizingError unless the two ends differ in sign."""
+    if not margin_at(inside) > 0:
+        raise SizingError(f"the window is closed at {inside / 1e6:g} MHz, the search's start")
+    if margin_at(outside) > 0:
+        raise SizingError(f"the window is still open at {outside / 1e6:g} MHz, the search's end")
+    for _ in range(steps):
+        mid = 0.5 * (inside + outside)
+        if margin_at(mid) > 0:
+            inside = mid
+        else:
+            outside = mid
+    return inside
+
+
+def range_edges(pick_: Pick, table: dict, corner: dict, cap: str = "nom") -> tuple[float | None, float | None]:
+    """(f_low, f_high) in Hz where the window at one corner closes, searched from 16 MHz down to
+    RANGE_FLOOR and up to RANGE_CEILING (None where it stays open to that end). t_M from the reference
+    at f; delta, t_r and t_d recomputed at f."""
+    row = next(r for r in pick_.rows if r.corner == corner["name"])
+
+    def margin_at(f: float) -> float:
+        point = reference.solve(pick_.loop, pick_.design, corner, table, f, cap=cap)
+        return corner_figures(pick_.design, "c", 1.0, corner, table, row.delta, f=f, point=point,
+                              n_c=pick_.loop.n_c).margin
+
+    low = None if margin_at(RANGE_FLOOR) > 0 else edge(margin_at, F_CARRIER, RANGE_FLOOR)
+    high = None if margin_at(RANGE_CEILING) > 0 else edge(margin_at, F_CARRIER, RANGE_CEILING)
+    return low, high
+
+
+AREA_ROUTING = 1.5         # drawn parts' boxes to the block's area: wiring, wells and taps between (estimate)
+SERVO_SEGMENT = 20.0       # um: one res_xhigh_po segment of the servo, 0.35 um wide
+
+
+def _box_area(cell) -> float:
+    box = cell.cell.dbbox()
+    return box.width() * box.height()
+
+
+def area_estimate(pick_: Pick, sizing: Path = SIZING, n_extra_devices: int = 0) -> list[tuple[str, int, float]]:
+    """(part, count, um2) of the block's drawn parts: the cells, C1/C2's array, the reference's and the
+    hold's MIM units and source units, C_c, the servo resistor and other devices at one small device's box;
+    the block's area is their sum times AREA_ROUTING (an estimate until the block is laid out)."""
+    from .. import sizes
+    from ..cells import CELLS
+    from ..composites import cap_array, mirror
+    from ..layout import new_layout
+    from ..primitives import mim, mos_cells, res
+    loaded = sizes.load(sizing)
+    layout = new_layout()
+
+    def drawn(name: str) -> float:
+        return _box_area(CELLS[name].draw(layout, loaded[name], name=f"area_{name}"))
+
+    loop = pick_.loop
+    units = loop.n_1 + loop.n_s + loop.n_c + loop.n_t + CASCODE_UNITS + (pick_.hold.n_h if pick_.hold else 0)
+    half = max(1, math.ceil(units / 2))
+    unit_row = _box_area(mirror.standalone(layout, "area_units", mirror.MirrorSize(
+        loop.unit.model, loop.unit.w, loop.unit.l, 1, max(1, half - 1))))
+    array = _box_area(cap_array.standalone(layout, "area_c1c2", cap_array.arrays(sizing)["cap_array"]))
+    mim_units = loop.c_s_units + loop.c_h_units + loop.c_p_units + (pick_.hold.c_units if pick_.hold else 0)
+    mim_unit = _box_area(mim.standalone(layout, "area_mim", mim.MimSize(*loop.c_unit)))
+    side = min(30.0, round(math.sqrt(C_C / passives.mim().cap(1.0, 1.0)), 1))
+    c_c_units = math.ceil(C_C / passives.mim().cap(side, side))
+    c_c = c_c_units * _box_area(mim.standalone(layout, "area_cc", mim.MimSize(side, side)))
+    per_segment = passives.model_resistance("res_xhigh_po", 0.35, SERVO_SEGMENT)
+    segments = math.ceil(R_SERVO / per_segment)
+    servo = segments / 4 * _box_area(res.standalone(layout, "area_servo", res.ResSize("res_xhigh_po", 0.35,
+                                                                                     SERVO_SEGMENT, 4)))
+    small = _box_area(mos_cells.standalone(layout, "area_small", MosSize(PFET, 0.42, 0.35)))
+    # reference's other devices, clk2f, the hold's reset and latch, the steering and reset switches,
+    # the cascode with its diode and sink, the two reset delay chains
+    others = (len(REF_STARTUP_DEVICES) + 2 * loop.n_t + 4 + 2 + 2 + 2 + 3 + len(CLK2F) * 2
+              + 2 * CLK2F_STAGES + 6 + 4 + 3 + 8 + n_extra_devices)
+    parts = [
+        ("schmitt", 1, drawn("schmitt")), ("clinv (two ramps, the hold)", 3, 3 * drawn("clinv")),
+        ("inv (bpsk_b, j_1, j_2, the hold)", 4, 4 * drawn("inv")), ("nor2", 1, drawn("nor2")),
+        ("dff (data, the hold's latch)", 2, 2 * drawn("dff")),
+        ("C1/C2 array with its dummies", 1, array),
+        ("source units, 0.42/4 (reference, I_c, the cascode's bias, the hold)", units, unit_row * units / (2 * half)),
+        ("MIM units of the reference and the hold", mim_units, mim_units * mim_unit),
+        (f"C_c, {c_c_units} MIM of {side:g} x {side:g} um", c_c_units, c_c),
+        (f"servo resistor, {R_SERVO / 1e6:g} MOhm of res_xhigh_po in {SERVO_SEGMENT:g} um segments", segments, servo),
+        ("other devices at a 0.42/0.35 pfet's box", others, others * small),
+    ]
+    return parts
 
 
 def band_detector(table: dict, corners: list[dict], amplitudes: tuple[float, ...] = (AMPLITUDE, 1.0),
@@ -601,7 +902,7 @@ def band_detector(table: dict, corners: list[dict], amplitudes: tuple[float, ...
     for corner in corners:
         params = functools.partial(fit.params, corner=corner["name"], table=table)
         trips = schmitt.trip_points(SCHMITT, params, corner["vdd"])
-        p_n = params(NFET, 0.35)
+        p_n = params(NFET, 0.35, w=0.42)
         worst_cusp, worst_case, h, error = None, None, 0.0, 0.0
         for a in amplitudes:
             v_b = schmitt.rc_servo_bias(trips.v_h, trips.v_l, a * att, corner["vdd"])
@@ -617,21 +918,22 @@ def band_detector(table: dict, corners: list[dict], amplitudes: tuple[float, ...
     return found
 
 
-def merged_source(tau_periods: float) -> dict:
+def merged_source(tau_periods: float, target: float = clk2f.TARGET) -> dict:
     """The merged source's states at the flip densities of equal, PRBS and alternating data, and its
-    acquisition from I_c = 0 on ACQUIRE_PERIODS alternating bits (the stimulus's preamble) and equal bits."""
+    acquisition from I_c = 0 on ACQUIRE_PERIODS alternating bits (the stimulus's preamble) and equal bits,
+    the reference holding t_M / T = target at two events a period."""
     densities = {"equal": 0.0, "PRBS": 0.5, "alternating": 1.0}
     rows = []
     for name, p in densities.items():
-        states = {st.name: st for st in clk2f.states(p)}
-        rows.append({"data": name, "p": p, "window": clk2f.events_per_period(p, clk2f.TARGET),
+        states = {st.name: st for st in clk2f.states(p, target)}
+        rows.append({"data": name, "p": p, "window": clk2f.events_per_period(p, target),
                      "stuck_x": states["stuck"].x_eq, "stuck_holds": states["stuck"].holds,
                      "runaway_x": states["runaway"].x_eq, "runaway_holds": states["runaway"].holds})
     alternating = [(k + 1) % 2 for k in range(ACQUIRE_PERIODS)]
-    acquisition = {"alternating": clk2f.acquire(alternating, math.inf, tau_periods)[0],
-                   "equal": clk2f.acquire([1] * ACQUIRE_PERIODS, math.inf, tau_periods)[0]}
-    return {"rows": rows, "stuck_density": clk2f.stuck_density(), "acquisition": acquisition,
-            "tau_periods": tau_periods}
+    acquisition = {"alternating": clk2f.acquire(alternating, math.inf, tau_periods, target)[0],
+                   "equal": clk2f.acquire([1] * ACQUIRE_PERIODS, math.inf, tau_periods, target)[0]}
+    return {"rows": rows, "stuck_density": clk2f.stuck_density(target), "acquisition": acquisition,
+            "tau_periods": tau_periods, "target": target}
 
 
 def reference_figures(pick_: Pick, table: dict, corners: list[dict]) -> dict:
@@ -664,27 +966,35 @@ def reference_figures(pick_: Pick, table: dict, corners: list[dict]) -> dict:
 
 
 # Carrier periods a cells-configuration run simulates, per bench: (bench, runs, us per run, MHz).
-# The cells' benches today, read from their decks; then the benches the reference and the clk2f
-# source will need.
+# The cells' benches today, read from their decks; then the plan for the front end, the clk2f source,
+# the reference and the hold. A run without a carrier counts its time at 16 MHz.
 PERIODS_NOW = (
     ("schmitt (duty error, 11 corners)", 11, 41.2, 16.0),
     ("clinv, inv, nor2, dff (11 corners)", 44, 0.12, 16.0),
 )
 PERIODS_NEW = (
-    ("reference: 1 us supply ramp, 8 us, 11 corners", 11, 8.0, 16.0),
-    ("reference: tt_27c at 11 and 21 MHz", 1, 8.0, 11.0),
-    ("", 1, 8.0, 21.0),
-    ("reference: 16 to 18 MHz step, tt_27c, from a settled start", 1, 4.0, 18.0),
-    ("reference: 100 us supply ramp, slowest corner, clean and start-up fault", 2, 100.0, 16.0),
-    ("clk2f: alternating 40 + PRBS 64 periods from a settled start, 16 MHz, 11 corners", 11, 6.5, 16.0),
-    ("clk2f: 11 and 21 MHz at 400 mV and 1.0 V, tt_27c, ss_0c, ff_100c", 6, 104 / 11.0, 11.0),
-    ("", 6, 104 / 21.0, 21.0),
-    ("clk2f: stuck state entered and left, tt_27c", 1, 8.0, 16.0),
+    ("front end: delta with the servo, from the predicted settled sin, 11 corners", 11, 11.0, 16.0),
+    ("clk2f: 8 equal, 8 alternating and 32 PRBS periods after 2, 400 mV and 1.0 V, 11 corners", 22, 50 / 11.0, 11.0),
+    ("", 22, 50 / 16.0, 16.0),
+    ("", 22, 50 / 21.0, 21.0),
+    ("clk2f: least amplitude at 16 MHz, 3 runs from the predicted edge, 11 corners", 33, 3.0, 16.0),
+    ("reference: 1 us supply ramp, then equal and alternating data, 16 MHz, 11 corners", 11, 10.0, 16.0),
+    ("reference: t_M / T on equal and alternating data from the predicted vbias, 11 corners", 11, 4.0, 11.0),
+    ("", 11, 4.0, 14.0),
+    ("", 11, 4.0, 18.0),
+    ("", 11, 4.0, 21.0),
+    ("reference: 100 us supply ramp, slowest corner, clean and start-up fault", 2, 101.0, 16.0),
+    ("reference: 16 to 14 and 16 to 18 MHz steps, tt_27c, from the predicted vbias", 2, 4.0, 16.0),
+    ("front end and hold: carrier loss (12 us without) and return, 11 corners", 11, 17.0, 16.0),
 )
+# The planned configuration: the front end's delta bench (the servo cell in place of the schmitt bench's
+# ideal resistor, the same bound) supersedes the schmitt bench's duty transient, which keeps its trip
+# points (a 1 ms triangle without a carrier).
+PERIODS_PLAN = PERIODS_NOW[1:] + PERIODS_NEW
 PERIODS_MAX = 20_000
 
 
-def period_count(rows=PERIODS_NOW + PERIODS_NEW) -> tuple[list[tuple[str, int, int]], int]:
+def period_count(rows=PERIODS_PLAN) -> tuple[list[tuple[str, int, int]], int]:
     """(bench, runs, carrier periods) per row and the total; a run's periods round up."""
     found = []
     for name, runs, us, mhz in rows:
@@ -705,28 +1015,47 @@ def main(argv: list[str] | None = None) -> int:
     corners = fit.corners()
     print("analysis: Schmitt trip points and delta per corner", flush=True)
     deltas_all = schmitt_deltas(table, corners)
+    print("analysis: delta with the Schmitt's delays per corner", flush=True)
+    delays = schmitt_delays(table, corners)
     print("analysis: picking I_lim, the clinv pfet, the mirror and the loop filter", flush=True)
-    chosen = pick(table, corners, deltas_all)
+    chosen = pick(table, corners, deltas_all, delays=delays)
     schemes = scheme_table(table, corners, chosen.design)
     by_name = {c["name"]: c for c in corners}
-    budgets = {name: power_budget(chosen, table, by_name[name]) for name in POWER_CORNERS}
-    faulted = power_budget(chosen, table, bias.typical(corners), i_c_scale=4.0)
     amplitudes = {}
     for row in chosen.rows:
         corner = by_name[row.corner]
         params = functools.partial(fit.params, corner=row.corner, table=table)
         trips = schmitt.trip_points(SCHMITT, params, corner["vdd"])
         amplitudes[row.corner] = least_amplitude(row, trips, chosen.input_bias, corner["vdd"])
+    print("analysis: the hold", flush=True)
+    unit, hold_found, hold_tried = pick_hold(chosen, table, corners)
+    chosen.hold = unit
+    halves = relaxation(table, corners)
+    print("analysis: range edges per corner", flush=True)
+    edges = {c["name"]: range_edges(chosen, table, c) for c in corners}
+    edges_crossed = [(c["name"], cap, *range_edges(chosen, table, c, cap=cap))
+                     for c in corners if c["name"][:2] in ("ss", "ff") for cap in ("high", "low")]
     print("analysis: the reference's figures and the clk2f sources", flush=True)
     figures = reference_figures(chosen, table, corners)
     tau = max(r["settle"] for r in figures["loop"]) * F_CARRIER / 3
-    found = {"schemes": schemes, "deltas": deltas_all, "budgets": budgets, "faulted": faulted,
+    budgets = {name: power_budget(chosen, table, by_name[name]) for name in POWER_CORNERS}
+    faulted = power_budget(chosen, table, bias.typical(corners), i_c_scale=4.0)
+    found = {"delays": delays, "hold": {"unit": unit, "rows": hold_found, "tried": hold_tried,
+                      "halves": [{"corner": name, "up": up, "down": down} for name, (up, down) in halves.items()]},
+             "edges": edges, "edges_crossed": edges_crossed,
+             "schemes": schemes, "deltas": deltas_all, "budgets": budgets, "faulted": faulted,
              "amplitudes": amplitudes, "reference": figures,
-             "band": band_detector(table, corners), "merged": merged_source(max(tau, 1.0)),
-             "periods": period_count(), "clk2f_power_alternating": clk2f_power(1.0, F_CARRIER, 1.0)}
+             "band": band_detector(table, corners), "merged": merged_source(max(tau, 1.0), chosen.target),
+             "periods": period_count(), "periods_now": period_count(PERIODS_NOW), "clk2f_power_alternating": clk2f_power(1.0, F_CARRIER, 1.0, with_hold=False)}
     write_sizing(chosen, args.sizing)
+    found["area"] = area_estimate(chosen, args.sizing)
+    print("analysis: delta with the schmitt bench's load, for its comparison", flush=True)
+    bench_load = schmitt.gate_capacitance(INV["n"]) + schmitt.gate_capacitance(INV["p"])
+    bench_delays = schmitt_delays(table, corners, c_load=bench_load)
     found["second"] = second.compare(chosen, figures, table, corners, args.sizing, tau_periods=found["merged"]["tau_periods"],
-                                     clk2f_power=found["clk2f_power_alternating"])
+                                     target=chosen.target,
+                                     clk2f_power=found["clk2f_power_alternating"], bench_delays=bench_delays,
+                                     deltas={name: d.delta for name, d in delays.items()})
     report.write(args.report, chosen, found, GENERATOR)
     print(f"analysis: wrote {args.sizing} and {args.report}")
     if second.stale(found["second"]):

@@ -98,7 +98,7 @@ class Point:
 
 
 def _params(size: MosSize, corner: str, table: dict) -> ekv.Params:
-    return fit.params(size.model, size.l, corner, table)
+    return fit.params(size.model, size.l, corner, table, w=size.w)
 
 
 def solve(loop: Loop, design: bias.Design, corner: dict, table: dict, f: float, cap: str = "nom") -> Point:

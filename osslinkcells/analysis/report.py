@@ -110,7 +110,8 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
               "The merged source: a pulse at each bpsk edge and at each fall of ph_tr. While T/2 < t_M < T a",
               "normal half has one bpsk edge and a stretched half (a flip) has none but trips once, so every",
               "period holds exactly 2 events on any data. Outside that window the event rate depends on the",
-              "flip density p, and the reference settles at t_M / T = 0.70 * 2 / events:", ""]
+              f"flip density p, and the reference settles at t_M / T = {merged['target']:.3f} * 2 / events"
+              " (t_M / T the mirror centres, Reference):", ""]
     body = [[r["data"], f"{r['p']:.1f}", f"{r['window']:.2f}", f"{r['stuck_x']:.2f}", "yes" if r["stuck_holds"] else "no",
              f"{r['runaway_x']:.2f}", "yes" if r["runaway_holds"] else "no"] for r in merged["rows"]]
     lines += table(["data", "p", "events a period in the window", "t_M / T if t_M > T", "stuck state holds",
@@ -121,9 +122,10 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
 
     def periods(v):
         return f"never (in {ACQUIRE_PERIODS} periods)" if v is None else f"{v} periods"
-    lines += ["", f"- The stuck state holds for p > {merged['stuck_density']:.1f}; a run of equal bits or the PRBS leaves it.",
-              "- The runaway holds for p < 0.6, so the reference must start from zero current and approach",
-              "  from below; an overshoot of 40 % or more at power-up would enter it.",
+    lines += ["", f"- The stuck state holds for p > {merged['stuck_density']:.2f}; a run of equal bits or the PRBS leaves it.",
+              f"- The runaway holds for p < {merged['stuck_density']:.2f}, so the reference must start from zero current"
+              f" and approach from below; an overshoot of {(merged['target'] / 0.5 - 1) * 100:.0f} % or more at power-up"
+              " would enter it.",
               f"- From I_c = 0 (a first-order lag of {merged['tau_periods']:.0f} periods, the slowest corner's settling over 3):"
               f" locked after {periods(acq['equal'])} on equal bits; on the alternating preamble {periods(acq['alternating'])}.",
               "",
@@ -138,7 +140,9 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
               f"I_s = 2 f C_s V_GS(M_1) / (1 - C_s / (2 (C_s + C_h))), I_c = N_c / N_s I_s, I_1 = N_1 / N_s I_s"
               f" = I_lim. N_1 = {loop.n_1}, N_s = {loop.n_s}, N_c = {loop.n_c}; C_s = {loop.c_s_units},"
               f" C_h = {loop.c_h_units} and C_P = {loop.c_p_units} MIM units of {loop.c_unit[0]:g} x {loop.c_unit[1]:g} um;"
-              f" M_1 {loop.m1.w:g}/{loop.m1.l:g}, the clinv nfet's size. N_c / N_s centres t_M / T on 0.70 over the corners.", ""]
+              f" M_1 {loop.m1.w:g}/{loop.m1.l:g}, the clinv nfet's size. N_c / N_s centres t_M / T on"
+              f" {pick_.target:.3f} over the corners, half-way between the window's sides at 16 MHz (Design notes,"
+              " Sizing pick, rule 4).", ""]
     body = [[r["corner"], f"{r['v_gs1']:.3f}", f"{r['v_m']:.3f}", f"{r['v_m_over_v_gs']:.3f}", f"{r['i_s'] * 1e9:.0f}",
              f"{r['i_1'] * 1e9:.0f}", f"{r['i_tail'] * 1e9:.0f}", f"{r['i_c'] * 1e9:.0f}", f"{r['ratio']:.3f}"]
             for r in ref["loop"]]
@@ -187,7 +191,15 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
             for corner, row in found["deltas"].items()]
     lines += table(["corner"] + names + ["V_H (V)", "V_L (V)"], body)
     lines += ["", f"Chosen: {pick_.input_bias} (least worst |delta| of the schemes that draw no static current;",
-              "the integrating servo would give delta = 0 but needs an amplifier not built).", ""]
+              "the integrating servo would give delta = 0 but needs an amplifier not built).", "",
+              "The table above leaves the Schmitt's delays out. With them, from a periodic transient of bpsk",
+              "(C dv/dt = the six devices' net current, internal nodes quasi-static, sin = v_bias + A sin(wt), v_bias",
+              "bpsk's mean under the servo), bpsk loaded as in the block (the Schmitt's own overlaps and gates,",
+              "the steering switch and reset, the inverter to bpsk_b, the clk2f source's edge inverter, wiring):", ""]
+    body = [[name, f"{d.delta:+.4f}", f"{d.t_rise * 1e9:.2f}", f"{d.t_fall * 1e9:.2f}", f"{d.v_bias:.3f}"]
+            for name, d in found["delays"].items()]
+    lines += table(["corner", "delta", "t_rise (ns)", "t_fall (ns)", "sin's bias (V)"], body)
+    lines += ["", "The window below takes this delta.", ""]
 
     # ---------------------------------------------------------------- window
     lines += ["## Window per corner", "",
@@ -197,11 +209,9 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
               " t_M follows the period, so each frequency has its window (Reference, above).", ""]
     body = [[r.corner, f"{r.v_m:.3f}", f"{r.i_c * 1e6:.3f}", f"{r.c_tot * 1e15:.1f}", ns(r.t_m), f"{r.delta:+.3f}",
              f"{r.t_r * 1e9:.2f}", ns(r.t_d), ns(r.lo), ns(r.hi), f"{r.margin * 1e9:.2f}",
-             f"{r.margin_v * 1e3:.0f}",
              ns(r.recovery), ns(r.recovery_left)] for r in rows]
-    lines += table(["corner", "V_M (V)", "I_c (uA)", "C_tot (fF)", "t_M (ns)", "delta", "t_r (ns)", "t_d (ns)",
-                    "lo (ns)", "hi (ns)", "margin (ns)", "decision margin (mV)",
-                    "recovery (ns)", "recovery left (ns)"], body)
+    lines += table(["corner", "V_M, DC trip (V)", "I_c (uA)", "C_tot (fF)", "t_M (ns)", "delta", "t_r (ns)", "t_d (ns)",
+                    "lo (ns)", "hi (ns)", "margin (ns)", "recovery (ns)", "recovery left (ns)"], body)
     worst_m = min(rows, key=lambda r: r.margin)
     shares = window.shares(16e6, 16e6, [r.t_m for r in rows], max(abs(r.delta) for r in rows),
                            max(r.t_r for r in rows), max(r.t_d for r in rows))
@@ -210,7 +220,8 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
               f" left {ns(shares.left)} ns. The tightest share is {shares.tightest()}. Worst corner: {worst_m.corner},"
               f" margin {worst_m.margin * 1e9:.2f} ns.", "",
               "recovery = t_reset + t_recover + t_inv + t_NOR; recovery left = t_M,min - 5 ns slack - recovery.",
-              "Candidates of I_lim and the clinv pfet (worst over the corners):", ""]
+              "Candidates of I_lim and the clinv pfet (worst over the corners; each judged with every t_M scaled as",
+              "Sizing pick rule 4 would centre it):", ""]
     lines += table(["I_lim (nA)", "clinv pfet W (um)", "least margin, 14 to 18 MHz (ns)", "at 11 and 21 MHz (ns)",
                     "recovery left (ns)", "reference power at tt 27 C (uW)"],
                    [[f"{i * 1e9:.0f}", f"{wp:g}", f"{m * 1e9:.2f}", f"{e * 1e9:.2f}", ns(left), f"{p * 1e6:.3f}"]
@@ -218,6 +229,23 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
     lines += ["", "Taken: of the candidates with recovery left, a least margin of at least 3 ns over 14 to 18 MHz",
               "and a positive one at 11 and 21 MHz, the one whose reference draws least (Design notes, Sizing pick)."]
     lines += [""]
+
+    # ---------------------------------------------------------------- decision margin
+    lines += ["## Decision margin", "",
+              "On the link bench's definition (one function, read by the bench's post script and by this",
+              "analysis): V_M is the ramp's level when its clinv's output crosses vdd/2, V_M(DC) + (I_c / C_tot) t_clinv,",
+              "with t_clinv the clinv's delay from the ramp's crossing of its DC trip; the margin is the least of",
+              "V_M less the peak of a normal half (after a stretched one, pedestal included) and the stretched peak",
+              "less V_M. The DC trip stands beside it. 16 MHz, 400 mV, no mismatch.", ""]
+    body = [[r.corner, f"{r.v_m * 1e3:.0f}", f"{r.t_clinv * 1e9:.2f}", f"{r.v_m_run * 1e3:.0f}",
+             f"{r.normal_peak * 1e3:.0f}", f"{r.after_stretched_peak * 1e3:.0f}", f"{r.stretched_peak * 1e3:.0f}",
+             f"{r.v_ceil * 1e3:.0f}", f"{r.margin_v * 1e3:.0f}"] for r in rows]
+    lines += table(["corner", "DC trip (mV)", "t_clinv (ns)", "V_M in the run (mV)", "normal peak (mV)",
+                    "normal after stretched (mV)", "stretched peak (mV)", "ceiling (mV)", "margin (mV)"], body)
+    lines += [""]
+    if "pedestal" in found:
+        lines += found["pedestal_lines"]
+    lines += hold_section(found)
 
     # ---------------------------------------------------------------- amplitude
     lines += ["## Least amplitude at 16 MHz", ""]
@@ -243,13 +271,20 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
               f" ramp clipping included; the power goal is set at the prediction plus 25 %:"
               f" {power.total(budget) * 1.25 * 1e6:.2f} uW.", ""]
 
+    lines += area_section(found)
+
     # ---------------------------------------------------------------- CI count
     count, total = found["periods"]
+    _, total_now = found["periods_now"]
     lines += ["## Carrier periods of the cells configuration", "",
-              "Carrier periods simulated per bench in a cells-configuration run: the cells' benches today and",
-              "the benches the reference and the clk2f source will need, each from a settled start where it can.", ""]
+              f"Today's cells configuration simulates {total_now} carrier periods. The plan for it once the front end,",
+              "the clk2f source, the reference and the hold are in: each bench starts from the settled level the",
+              "analysis predicts where it can (sin's bias, vbias), patterns run back to back in one transient, and",
+              "the front end's delta bench, with the servo cell in place of the schmitt bench's ideal resistor and",
+              "the same bound, takes over the schmitt bench's 41 us duty transient (the trip points' 1 ms triangle",
+              "stays: it holds no carrier). A run without a carrier counts its time at 16 MHz. Transients are the runs.", ""]
     lines += table(["bench", "runs", "carrier periods"], [[name or "", str(runs), str(n)] for name, runs, n in count])
-    lines += ["", f"Total {total} carrier periods against 20,000.", ""]
+    lines += ["", f"Total {sum(runs for _, runs, _ in count)} transients and {total} carrier periods against 20,000.", ""]
 
     # ---------------------------------------------------------------- second simulations
     lines += second_section(found["second"])
@@ -261,26 +296,63 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
         return min(values[freqs.index(f)] for values in ref["margins"].values())
     worst_amp = max(amplitudes.values())
     tt = rows[0]
-    lines += ["## What the analysis predicts for each row", ""]
+    from .pick import AREA_ROUTING, RANGE_CEILING, RANGE_FLOOR
+    area = sum(a for _, _, a in found["area"]) * AREA_ROUTING
+    edges = found["edges"]
+    lows = [lo for lo, _ in edges.values()]
+    highs = [hi for _, hi in edges.values()]
+    worst_low = "all below the scan's floor" if all(x is None for x in lows) else \
+        f"{max(x for x in lows if x is not None) / 1e6:.1f} MHz at worst"
+    worst_high = "all above the scan's ceiling" if all(x is None for x in highs) else \
+        f"{min(x for x in highs if x is not None) / 1e6:.1f} MHz at worst"
+    total_tt = power.total(budget)
+    hold_rows_ = found["hold"]["rows"]
+    lines += ["## What the analysis predicts for each row", "",
+              "Scheme (c), every locked row and stretch row; no mismatch (margin_mv's 40 seeds are not predicted).", ""]
     verdicts = [
-        ["bit_errors (every corner, 16 MHz, 400 mV)", "met" if min(r.margin for r in rows) > 0 else "not met",
-         f"least window margin {min(r.margin for r in rows) * 1e9:.2f} ns ({worst_m.corner})"],
-        ["f_low_mhz <= 14", "met" if least_margin(14e6) > 0 else "not met",
-         f"least window margin at 14 MHz {least_margin(14e6) * 1e9:.2f} ns"],
-        ["f_high_mhz >= 18", "met" if least_margin(18e6) > 0 else "not met",
-         f"least window margin at 18 MHz {least_margin(18e6) * 1e9:.2f} ns"],
-        ["min_amplitude_mv <= 400", "met" if worst_amp <= 0.4 else "not met", f"greatest least amplitude {worst_amp * 1e3:.0f} mV"],
+        ["bit_errors = 0 (every corner, 16 MHz, 400 mV)", "met" if min(r.margin for r in rows) > 0 else "not met",
+         f"least window margin {min(r.margin for r in rows) * 1e9:.2f} ns ({worst_m.corner}); the hold's peak at least"
+         f" {min(r.margin for r in hold_rows_) * 1e3:.0f} mV under V_M"],
+        ["f_low_mhz <= 14 (every corner)", "met" if least_margin(14e6) > 0 else "not met",
+         f"window margin at 14 MHz at least {least_margin(14e6) * 1e9:.2f} ns; the edge {worst_low}"],
+        ["f_high_mhz >= 18 (every corner)", "met" if least_margin(18e6) > 0 else "not met",
+         f"window margin at 18 MHz at least {least_margin(18e6) * 1e9:.2f} ns; the edge {worst_high}"],
+        ["min_amplitude_mv <= 400 (every corner)", "met" if worst_amp <= 0.4 else "not met",
+         f"greatest least amplitude {worst_amp * 1e3:.0f} mV"],
         ["margin_mv >= 60 (tt 27 C, 40 mismatch seeds)", "met without mismatch" if tt.margin_v >= 0.06 else "not met",
-         f"{tt.margin_v * 1e3:.0f} mV at tt 27 C without mismatch; mismatch is not in the analysis"],
-        ["power_uw <= 10 (tt 27 C)", "met" if power.total(budget) <= 10e-6 else "not met", f"{power.total(budget) * 1e6:.2f} uW"],
-        ["stretch: f_low <= 11, f_high >= 21", "met" if min(least_margin(11e6), least_margin(21e6)) > 0 else "not met",
+         f"{tt.margin_v * 1e3:.0f} mV at tt 27 C without mismatch (V_M in the run {tt.v_m_run * 1e3:.0f} mV, DC trip"
+         f" {tt.v_m * 1e3:.0f} mV)"],
+        ["power_uw <= 10 (tt 27 C)", "met" if total_tt <= 10e-6 else "not met", f"{total_tt * 1e6:.2f} uW"],
+        ["area_um2 <= 10,000", "met (estimate)" if area <= 10_000 else "not met (estimate)", f"{area:.0f} um2 (Area)"],
+        ["stretch: f_low <= 11, f_high >= 21 (every corner)", "met" if min(least_margin(11e6), least_margin(21e6)) > 0 else "not met",
          f"least window margin {least_margin(11e6) * 1e9:.2f} ns at 11 MHz, {least_margin(21e6) * 1e9:.2f} ns at 21 MHz"],
         ["stretch: margin >= 60 mV at every corner", "met" if min(r.margin_v for r in rows) >= 0.06 else "not met",
-         f"least {min(r.margin_v for r in rows) * 1e3:.0f} mV"],
-        ["stretch: power <= 2 uW", "met" if power.total(budget) <= 2e-6 else
-         f"not met by {(power.total(budget) - 2e-6) * 1e6:.2f} uW", ""],
+         f"least {min(r.margin_v for r in rows) * 1e3:.0f} mV ({min(rows, key=lambda r: r.margin_v).corner})"],
+        ["stretch: power <= 2 uW", "met" if total_tt <= 2e-6 else f"not met by {(total_tt - 2e-6) * 1e6:.2f} uW",
+         f"{total_tt * 1e6:.2f} uW at tt 27 C"],
     ]
     lines += table(["row", "prediction", "numbers"], verdicts)
+    lines += ["", "Per corner (16 MHz and 400 mV where the row says nothing else). f_low and f_high: the window"
+              f" searched from 16 MHz down to {RANGE_FLOOR / 1e6:g} MHz and up to {RANGE_CEILING / 1e6:g} MHz, t_M from the"
+              " reference at f, delta of 16 MHz, t_r and t_d recomputed at f; t_M, the clinv's delay and its recovery"
+              " all follow the period, so only the gates' fixed delays close the window.", ""]
+    body = []
+    for r in rows:
+        lo, hi = edges[r.corner]
+        m = ref["margins"][r.corner]
+        hold_least = min(h.margin for h in hold_rows_ if h.corner == r.corner)
+        body.append([r.corner, f"{r.margin * 1e9:.2f}", mhz_edge(lo, RANGE_FLOOR, False), mhz_edge(hi, RANGE_CEILING, True),
+                     f"{amplitudes[r.corner] * 1e3:.0f}", f"{r.margin_v * 1e3:.0f}",
+                     f"{m[freqs.index(11e6)] * 1e9:.2f}", f"{m[freqs.index(21e6)] * 1e9:.2f}", f"{hold_least * 1e3:.0f}"])
+    lines += table(["corner", "window margin (ns)", "f_low (MHz)", "f_high (MHz)", "least amplitude (mV)",
+                    "decision margin (mV)", "window margin at 11 MHz (ns)", "at 21 MHz (ns)", "hold: V_M - peak (mV)"], body)
+    lines += ["", "At ss and ff crossed with the kit's capacitor corners (the loop holds no resistor; the resistor"
+              " corners move only the servo's time constant, which sets no window figure):", ""]
+    crossed = {(c, cap): (lo, hi) for c, cap, lo, hi in ref["crossed"]}
+    body = [[f"{name}, capacitor {cap}", f"{crossed[(name, cap)][0]:.3f} to {crossed[(name, cap)][1]:.3f}",
+             mhz_edge(lo, RANGE_FLOOR, False), mhz_edge(hi, RANGE_CEILING, True)]
+            for name, cap, lo, hi in found["edges_crossed"]]
+    lines += table(["corner", "t_M / T, 11 to 21 MHz", "f_low (MHz)", "f_high (MHz)"], body)
     lines += [""]
 
     # ---------------------------------------------------------------- limits of the analysis
@@ -290,15 +362,87 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
               "  nfet (about 90 mV of shift at V_SB = 0.3 V where the kit gives about 55 mV).",
               "- The kit's sf corner makes nfet_01v8_lvt faster and pfet_01v8_lvt slower (and fs the",
               "  reverse), against its own header's words; the corner names here are the kit's.",
+              "  It also puts the switch's floor on x about 130 mV high at tt 27 C against the kit (the pfet's",
+              "  body effect at V_SB of 0.35 to 0.5 V), and with it the pedestal's share above the floor.",
               "- Capacitances on out_1, out_2, x and the logic nets are estimates until extraction; the",
               "  delays t_d and the recovery are first-order (C V / I) figures; the DFF set-up is taken",
               "  as two gate delays. Mismatch is not in the analysis: margin_mv's 40 seeds are not predicted.",
+              "- delta with the Schmitt's delays is solved at 16 MHz and 400 mV; the range edges and the least",
+              "  amplitude take that delta (the least amplitude the servo's delta without delays). The model's",
+              "  single rise and fall delays run 0.5 to 1.4 ns short of the schmitt bench (quasi-static",
+              "  internal nodes); their difference, which sets delta, holds.",
+              "- The in-run V_M integrates the clinv's fall on the fitted devices: within 5 mV of an ngspice",
+              "  ramp at tt 27 C, 25 mV under it at ff 100 C (its inverter pfet at small V_SD, not verified).",
               "- The reference's settling is an averaged model (the OTA a tanh, the switched C_s a conductance);",
               "  the clk2f source's power counts C_ox W L of each gate it drives, with no crowbar current.",
               "- The Schmitt inverts (bpsk is high while sin is low), so the low-pass servo takes bpsk, not",
               "  bpsk_b, back into sin; from bpsk_b the loop would be positive (Design notes, Input bias).",
               ""]
     path.write_text("\n".join(lines))
+
+
+def mhz_edge(value, end: float, above: bool) -> str:
+    """An edge in MHz, or the scan's end it passes ("> 40", "< 5")."""
+    if value is None:
+        return f"{'>' if above else '<'} {end / 1e6:g}"
+    return f"{value / 1e6:.1f}"
+
+
+def hold_section(found: dict) -> list[str]:
+    """The hold: its sizes, candidates, per-corner peak in normal operation and trip after the loss."""
+    from . import hold as hold_model
+    from .pick import HOLD_LOSS_MAX, MARGIN_LOCKED, R_SERVO
+    got = found["hold"]
+    unit, rows = got["unit"], got["rows"]
+    lines = ["## The hold", "",
+             "Without a carrier (vin held at 0) the Schmitt and its servo relax between V_L and V_H: sin rises",
+             "tau ln((vdd - V_L)/(vdd - V_H)) and falls tau ln(V_H / V_L), tau = R_servo (C_c + C_sin) with",
+             f"R_servo = {R_SERVO / 1e6:g} MOhm (the schmitt bench's servo, until the front end is sized). Every such half",
+             "is far longer than t_M, so each would trip a ramp. The hold ramp is n_h source units (I_c / N_c each)",
+             "into MIM units of C1's size, reset by every clk2f pulse and judged by a clinv at V_M.",
+             "With the merged clk2f source the longest time between pulses while the block decodes is not a",
+             "normal half but a stretched half's start to its ph_tr fall, t_M + t_d, so the hold must be slower",
+             "than the ramps: t_hold = C_hold V_M / I_h.", ""]
+    body = [[r["corner"], f"{r['up'] * 1e6:.2f}", f"{r['down'] * 1e6:.2f}"] for r in got["halves"]]
+    lines += table(["corner", "sin rising (us)", "sin falling (us)"], body)
+    lines += ["", f"Candidates (worst over the corners and 11 to 21 MHz; met: the peak at least {MARGIN_LOCKED * 1e3:.0f} mV"
+              f" under V_M, a trip within {HOLD_LOSS_MAX * 1e6:g} us of the loss and within half the shortest"
+              " relaxation half):", ""]
+    lines += table(["n_h (units)", "C_hold (MIM units)", "least V_M - peak (mV)", "greatest trip after the loss (us)", "met"],
+                   [[str(n), str(c), f"{m * 1e3:.0f}", f"{t * 1e6:.2f}", "yes" if ok else "no"]
+                    for n, c, m, t, ok in got["tried"]])
+    lines += ["", f"Taken: the fewest source units, then the fewest MIM units: n_h = {unit.n_h}, C_hold = {unit.c_units}"
+              f" MIM unit(s) and {unit.c_par * 1e15:.1f} fF of its clinv's gates, the reset's junction and wiring"
+              " (estimate). Per corner, worst over 11 to 21 MHz:", ""]
+    body = []
+    for corner in dict.fromkeys(r.corner for r in rows):
+        mine = [r for r in rows if r.corner == corner]
+        w = hold_model.worst(mine, lambda r: r.margin)
+        body.append([corner, f"{w.f / 1e6:g}", ns(w.interval), f"{w.peak * 1e3:.0f}", f"{w.v_m * 1e3:.0f}",
+                     f"{max(r.t_hold for r in mine) * 1e6:.2f}", f"{max(r.t_loss for r in mine) * 1e6:.2f}"])
+    lines += table(["corner", "f (MHz)", "longest interval (ns)", "hold peak (mV)", "V_M (mV)", "t_hold (us)",
+                    "trip after the loss (us)"], body)
+    lines += ["", "The hold as drawn must also remember: a pulse that resets its ramp would release C1 and C2, and",
+              "the next ramp would trip t_M after every edge of the relaxation. So a latch, clocked by clk2f,",
+              "takes the hold's state at each pulse; C1 and C2 stay in reset and ph_tr high while the ramp or",
+              "the latch is tripped, and the first short interval after the carrier returns clears it.",
+              "While held the reference must not follow the relaxation's edges: it would lower I_c until t_hold",
+              "passes the relaxation's half, release, and settle where every half trips (the runaway state of",
+              "the clk2f source). So the hold gates clk2f off the reference and leaves vbias on C_P (Design notes, The hold).", ""]
+    return lines
+
+
+def area_section(found: dict) -> list[str]:
+    from .pick import AREA_ROUTING
+    parts = found["area"]
+    drawn = sum(a for _, _, a in parts)
+    lines = ["## Area (estimate)", "",
+             "The drawn parts' boxes from the generators at the committed sizes; the block's area is taken",
+             f"as their sum times {AREA_ROUTING:g} for wiring, wells and taps between them, an estimate until the block is laid out.", ""]
+    lines += table(["part", "count", "area (um2)"], [[name, str(n), f"{a:.0f}"] for name, n, a in parts])
+    lines += ["", f"Drawn parts {drawn:.0f} um2; the block {drawn * AREA_ROUTING:.0f} um2 (estimate) against the"
+              " limit of 10,000 um2 and the plan's budget of 5,000 um2.", ""]
+    return lines
 
 
 def second_section(rows: list) -> list[str]:

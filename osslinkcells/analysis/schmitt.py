@@ -81,7 +81,7 @@ def _devices(sizes: dict, params) -> dict[str, tuple[ekv.Params, float]]:
     found = {}
     for name in DEVICES:
         size = sizes[name]
-        p = params(size.model, size.l)
+        p = params(size.model, size.l, w=size.w)
         if not isinstance(p, ekv.Params):
             raise ValueError(f"schmitt: params({size.model!r}, {size.l:g}) gave {p!r}, not ekv.Params")
         if p.model != size.model or abs(p.l - size.l) > 1e-9:
@@ -291,3 +291,153 @@ def attenuation(c_c: float, c_sin: float) -> float:
     if not c_c > 0 or c_sin < 0:
         raise ValueError(f"schmitt: C_c = {c_c} F must be positive and C_sin = {c_sin} F not negative")
     return c_c / (c_c + c_sin)
+
+
+def gate_capacitance(size: MosSize) -> float:
+    """C_ox W L and both overlaps of all fingers (F): one gate as a load, on the high side."""
+    size.check()
+    if size.model not in C_OX:
+        raise ValueError(f"schmitt: no gate capacitance for {size.model}")
+    return (C_OX[size.model] * size.w * size.l + 2 * C_GO[size.model] * size.w) * size.fingers
+
+
+def output_capacitance(sizes: dict) -> float:
+    """The cell's own capacitance on bpsk (F): drain overlaps of n2 and p2, gates of n3 and p3.
+    No junctions (the schematic has none) and no channel of n2 or p2 (off or saturated at an edge)."""
+    check_sizes(sizes)
+    total = gate_capacitance(sizes["n3"]) + gate_capacitance(sizes["p3"])
+    for name in ("n2", "p2"):
+        s = sizes[name]
+        total += C_GO[s.model] * s.w * s.fingers
+    return total
+
+
+# ---------------------------------------------------------------- duty error with delays
+
+# Grid of the net current over (v_sin, v_bpsk), steps of the transient per period and its limits.
+# Halving the grid and the step moves delta under 2e-5 (tt_27c, sf_0c, fs_100c).
+GRID_SIN_V = 0.004
+GRID_BPSK = 201
+STEPS = 2000
+MAX_PERIODS = 8
+PERIODIC_V = 1e-4          # bpsk's change over one period at which it counts as periodic
+SERVO_V = 1e-5             # v_bias within this of bpsk's mean counts as settled
+SERVO_ITERATIONS = 20
+
+
+class Delays(typing.NamedTuple):
+    delta: float        # t_high / T - 1/2, bpsk read at vdd/2
+    t_rise: float       # s: sin falling through V_L to bpsk rising through vdd/2
+    t_fall: float       # s: sin rising through V_H to bpsk falling through vdd/2
+    v_bias: float       # V: sin's mean, equal to bpsk's mean under the low-pass servo
+    v_h: float
+    v_l: float
+
+
+class _Table:
+    """The net current into bpsk on a grid, read by bilinear interpolation."""
+
+    def __init__(self, devices: dict, lo: float, hi: float, vdd: float):
+        self.step = GRID_SIN_V
+        self.v_sin = np.arange(lo, hi + self.step, self.step)
+        self.v_bpsk = np.linspace(0.0, vdd, GRID_BPSK)
+        self.g = net_current(devices, self.v_sin[:, None], self.v_bpsk[None, :], vdd)
+
+    def __call__(self, v_sin, v_bpsk):
+        fx = (v_sin - self.v_sin[0]) / self.step
+        if np.any(fx < 0) or np.any(fx > len(self.v_sin) - 1):
+            raise ValueError("schmitt: sin left the table of the net current")
+        i = np.minimum(fx.astype(int), len(self.v_sin) - 2)
+        fy = v_bpsk / (self.v_bpsk[1] - self.v_bpsk[0])
+        j = np.clip(fy.astype(int), 0, len(self.v_bpsk) - 2)
+        a, b = fx - i, np.clip(fy - j, 0.0, 1.0)
+        g = self.g
+        return (1 - a) * ((1 - b) * g[i, j] + b * g[i, j + 1]) + a * ((1 - b) * g[i + 1, j] + b * g[i + 1, j + 1])
+
+
+def _crossings(t: np.ndarray, y: np.ndarray, level: float) -> tuple[list[float], list[float]]:
+    """Times (s) where y rises and falls through level, linear between samples."""
+    above = y >= level
+    rises, falls = [], []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        tk = t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k])
+        (rises if above[k + 1] else falls).append(float(tk))
+    return rises, falls
+
+
+def _periodic(table: _Table, v_bias: float, amplitude: float, c_bpsk: float, vdd: float, f: float):
+    """bpsk over one period once periodic, sin = v_bias + A sin(wt): (t, v_bpsk) with t from 0 to T."""
+    period, w = 1.0 / f, 2 * math.pi * f
+    dt = period / STEPS
+    v = vdd / 2
+    t = np.arange(STEPS + 1) * dt
+
+    def slope(tk, vk):
+        return table(np.asarray(v_bias + amplitude * math.sin(w * tk)), np.asarray(vk)) / c_bpsk
+
+    for _ in range(MAX_PERIODS):
+        trace = np.empty(STEPS + 1)
+        trace[0] = v
+        for k in range(STEPS):
+            tk = t[k]
+            k1 = slope(tk, v)
+            k2 = slope(tk + dt / 2, v + dt / 2 * k1)
+            k3 = slope(tk + dt / 2, v + dt / 2 * k2)
+            k4 = slope(tk + dt, v + dt * k3)
+            v = min(max(float(v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)), 0.0), vdd)
+            trace[k + 1] = v
+        if abs(trace[-1] - trace[0]) < PERIODIC_V:
+            return t, trace
+    raise ValueError(f"schmitt: bpsk is not periodic after {MAX_PERIODS} periods at bias {v_bias:.4f} V")
+
+
+def _edges(t, trace, v_bias, amplitude, v_h, v_l, vdd, f):
+    """(delta, t_rise, t_fall, mean of bpsk) of one period; ValueError unless bpsk rises and falls once."""
+    period, w = 1.0 / f, 2 * math.pi * f
+    rises, falls = _crossings(t, trace, vdd / 2)
+    if len(rises) != 1 or len(falls) != 1:
+        raise ValueError(f"schmitt: bpsk crosses vdd/2 rising {len(rises)} and falling {len(falls)} times "
+                         f"in a period at bias {v_bias:.4f} V, not once each: it does not toggle")
+    t_high = (falls[0] - rises[0]) % period
+    # sin through V_L falling and V_H rising, within the period
+    t_sin_l = (math.pi - math.asin((v_l - v_bias) / amplitude)) / w
+    t_sin_h = (math.asin((v_h - v_bias) / amplitude) / w) % period
+    mean = float(np.sum((trace[1:] + trace[:-1]) / 2) / (len(trace) - 1))
+    return t_high / period - 0.5, (rises[0] - t_sin_l) % period, (falls[0] - t_sin_h) % period, mean
+
+
+def delta_with_delays(sizes: dict, params, amplitude: float, c_load: float, vdd: float = VDD,
+                      f: float = F_CARRIER) -> Delays:
+    """Delays under the low-pass servo from a periodic transient of bpsk, C dv/dt = net_current with
+    C = output_capacitance + c_load (F), sin = v_bias + A sin(wt) and v_bias = bpsk's mean."""
+    if not amplitude > 0 or not f > 0 or not vdd > 0:
+        raise ValueError(f"schmitt: amplitude {amplitude} V, f {f} Hz and vdd {vdd} V must be positive")
+    if not c_load >= 0:
+        raise ValueError(f"schmitt: load {c_load} F must not be negative")
+    devices = _devices(sizes, params)
+    v_h, v_l = trip_points(sizes, params, vdd)
+    lo, hi = _toggling(v_h, v_l, amplitude)
+    table = _Table(devices, lo - amplitude - 2 * GRID_SIN_V, hi + amplitude + 2 * GRID_SIN_V, vdd)
+    c_bpsk = output_capacitance(sizes) + c_load
+
+    def settle(v_bias):
+        if not lo <= v_bias <= hi:
+            raise ValueError(f"schmitt: the servo's bias {v_bias:.4f} V leaves {lo:.4f} to {hi:.4f} V, "
+                             "where the amplitude toggles bpsk")
+        t, trace = _periodic(table, v_bias, amplitude, c_bpsk, vdd, f)
+        return _edges(t, trace, v_bias, amplitude, v_h, v_l, vdd, f)
+
+    # secant on v_bias - mean(bpsk), from the bias without delays
+    x0 = rc_servo_bias(v_h, v_l, amplitude, vdd, f=f)
+    x1 = min(max(x0 - 0.01, lo), hi)
+    r0, r1 = settle(x0), settle(x1)
+    for _ in range(SERVO_ITERATIONS):
+        e0, e1 = x0 - r0[3], x1 - r1[3]
+        if abs(e1) < SERVO_V:
+            delta, t_rise, t_fall, _ = r1
+            return Delays(delta, t_rise, t_fall, x1, v_h, v_l)
+        if e1 == e0:
+            break
+        x0, r0, x1 = x1, r1, x1 - e1 * (x1 - x0) / (e1 - e0)
+        r1 = settle(x1)
+    raise ValueError(f"schmitt: the servo's bias did not settle within {SERVO_ITERATIONS} steps")

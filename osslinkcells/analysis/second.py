@@ -12,6 +12,13 @@ ROOT = Path(__file__).resolve().parents[2]
 RESULTS = ROOT / "design" / "second"
 REFERENCE = RESULTS / "reference.toml"
 TRACKING = RESULTS / "tracking.toml"
+CELLS = RESULTS / "cells.toml"
+LINK = RESULTS / "link.toml"
+HOLD = RESULTS / "hold.toml"
+RAMP = RESULTS / "ramp.toml"
+V_M_BAND = 0.010           # V: the analysis's V_M against the clinv bench
+DELTA_BAND = 0.01          # the analysis's delta against the schmitt bench
+MARGIN_BAND = 0.010        # V: the analysis's margin against the link bench on the stand-in
 RUN_KEYS = ("command", "commit", "dirty", "sizing_sha256")
 ACQUIRE_PERIODS = 256      # equal bits the acquisition model may take to leave the stuck state
 
@@ -173,7 +180,7 @@ def reference_rows(pick_, figures: dict, table: dict, corners: list[dict], resul
 
 
 def tracking_rows(pick_, table: dict, corners: list[dict], results: dict, sizing: Path | str,
-                  tau_periods: float, clk2f_power: float) -> list[Row]:
+                  tau_periods: float, clk2f_power: float, target: float = clk2f.TARGET) -> list[Row]:
     loop, design = pick_.loop, pick_.design
     run, fresh = run_name(results, sizing)
     typ = bias.typical(corners)
@@ -204,11 +211,11 @@ def tracking_rows(pick_, table: dict, corners: list[dict], results: dict, sizing
     rows.append(Row("clk2f events a period in the stuck state", f"{typ['name']}, 16 MHz, alternating data from half I_c",
                     f"{predicted_events:.0f} to {predicted_events:.0f}", f"{least:.0f} to {greatest:.0f}", "exact",
                     verdict(least == predicted_events == greatest, fresh), run))
-    stuck_x = clk2f.equilibrium(1.0, 1.5)
+    stuck_x = clk2f.equilibrium(1.0, 1.5, target)
     got = figure(sim, "stuck_t_m_over_t")
     rows.append(Row("t_M / T in the stuck state (from I_c)", f"{typ['name']}, 16 MHz", f"{stuck_x:.2f}", f"{got:.2f}",
                     "10 %", verdict(within_relative(stuck_x, got, 0.10), fresh), run))
-    predicted, _ = clk2f.acquire([0] * ACQUIRE_PERIODS, stuck_x, tau_periods)
+    predicted, _ = clk2f.acquire([0] * ACQUIRE_PERIODS, stuck_x, tau_periods, target)
     if predicted is None:
         raise SecondError(f"the model does not leave the stuck state on {ACQUIRE_PERIODS} equal bits")
     got = figure(sim, "periods_to_leave")
@@ -219,15 +226,139 @@ def tracking_rows(pick_, table: dict, corners: list[dict], results: dict, sizing
     return rows
 
 
+def cells_rows(pick_, table: dict, corners: list[dict], data: dict, sizing: Path | str,
+               bench_delays: dict) -> list[Row]:
+    """V_M against the clinv bench (its I_lim, the sizing's) and delta with the Schmitt's delays (the
+    bench's load) against the schmitt bench, every corner."""
+    from . import sim_cells
+    run, fresh = run_name(data, sizing)
+    found = sim_cells.by_corner(data)
+    rows = []
+    for c in corners:
+        if c["name"] not in found:
+            raise SecondError(f"the cell benches' results hold no {c['name']}")
+        got = found[c["name"]]
+        v_m = bias.clinv_trip(bias.clinv_at(pick_.design, c["name"], table), pick_.design.i_ref, c["vdd"])
+        rows.append(Row("clinv V_M, DC (mV)", f"{c['name']}, I_lim {pick_.design.i_ref * 1e9:.0f} nA", f"{v_m * 1e3:.1f}",
+                        f"{got['clinv_v_m_v'] * 1e3:.1f}", "10 mV",
+                        verdict(within_absolute(v_m, got["clinv_v_m_v"], V_M_BAND), fresh), run))
+    for c in corners:
+        got = found[c["name"]]
+        d = bench_delays[c["name"]]
+        rows.append(Row("bpsk's duty error delta, Schmitt's delays in", f"{c['name']}, 16 MHz, 400 mV, one inv load",
+                        f"{d.delta:+.4f}", f"{got['schmitt_delta']:+.4f}", "0.01",
+                        verdict(within_absolute(d.delta, got["schmitt_delta"], DELTA_BAND), fresh), run))
+    return rows
+
+
+def link_rows(pick_, table: dict, corners: list[dict], results: dict, sizing: Path | str, deltas: dict) -> list[Row]:
+    """The decision margin, the in-run V_M and the DC trip at the link bench's corners, on the stand-in:
+    the hand model's I_c and I_lim as ideal sources, C_x as the run's."""
+    from . import pick
+    run, fresh = run_name(results, sizing)
+    by_name = {c["name"]: c for c in corners}
+    c_x = float(results["run"]["c_x_ff"]) * 1e-15
+    rows = []
+    # The stand-in's C on out and on j: MIM units and gates; a schematic has no junctions or wiring
+    d = pick_.design
+    c_tot = d.c_tot() - d.c_par + pick.c_par(d) - pick.C_JUNCTIONS_OUT - pick.C_WIRE_OUT
+    for case_ in results["cases"]:
+        corner = by_name[case_["corner"]]
+        solved = reference.solve(pick_.loop, pick_.design, corner, table, float(case_["f_mhz"]) * 1e6)
+        i_c, i_lim = figure(case_, "i_c_na") * 1e-9, figure(case_, "i_lim_na") * 1e-9
+        v_m = bias.clinv_trip(bias.clinv_at(d, corner["name"], table), i_lim, corner["vdd"])
+        point = dataclasses.replace(solved, i_c=i_c, i_lim=i_lim, v_m=v_m, c_tot=c_tot, t_m=c_tot * v_m / i_c)
+        row = pick.corner_figures(pick_.design, "c", 1.0, corner, table, deltas[corner["name"]], point=point,
+                                  c_x=c_x, ideal_source=True, c_out=pick.c_out_clinv(d, schematic=True))
+        where = f"{corner['name']}, 16 MHz, C_x {c_x * 1e15:g} fF, C_tot {c_tot * 1e15:.1f} fF"
+        v_m_run = min(figure(case_, "v_m_out_1_v"), figure(case_, "v_m_out_2_v"))
+        rows.append(Row("V_M, DC trip at the run's I_lim (mV)", where, f"{row.v_m * 1e3:.0f}",
+                        f"{figure(case_, 'v_m_dc_v') * 1e3:.0f}", "10 mV",
+                        verdict(within_absolute(row.v_m, figure(case_, "v_m_dc_v"), V_M_BAND), fresh), run))
+        rows.append(Row("V_M in the run (mV)", where, f"{row.v_m_run * 1e3:.0f}", f"{v_m_run * 1e3:.0f}", "10 mV",
+                        verdict(within_absolute(row.v_m_run, v_m_run, V_M_BAND), fresh), run))
+        got = figure(case_, "margin_mv") * 1e-3
+        rows.append(Row("decision margin (mV)", where, f"{row.margin_v * 1e3:.0f}", f"{got * 1e3:.0f}", "10 mV",
+                        verdict(within_absolute(row.margin_v, got, MARGIN_BAND), fresh), run))
+    return rows
+
+
+def hold_rows(pick_, results: dict, sizing: Path | str) -> list[Row]:
+    """The hold ramp's peak after normal operation's longest interval and its trip after the last pulse."""
+    from . import sim_hold
+    run, fresh = run_name(results, sizing)
+    rows = []
+    for case_ in results["cases"]:
+        where = f"{case_['corner']}, 16 MHz"
+        if not fresh:
+            # a run of another sizing may hold another hold: nothing to compare
+            rows.append(Row("hold's trip after the last clk2f pulse (ns)", where, "", "", "", verdict(False, fresh), run))
+            continue
+        try:
+            found = sim_hold.comparison(case_, pick_.hold, pick_.loop.cap(1))
+        except sim_hold.HoldError as error:
+            raise SecondError(str(error)) from error
+        peak, trip, j_min = found
+        rows.append(Row("hold ramp's peak after t_M + t_d without a pulse (mV)", where, f"{peak.predicted * 1e3:.1f}",
+                        f"{peak.simulated * 1e3:.1f}", f"{sim_hold.TOLERANCE * 100:.0f} %", verdict(peak.ok, fresh), run))
+        rows.append(Row("hold's trip after the last clk2f pulse (ns)", where, f"{trip.predicted:.0f}",
+                        f"{trip.simulated:.0f}", f"{sim_hold.TOLERANCE * 100:.0f} %", verdict(trip.ok, fresh), run))
+        rows.append(Row("hold's clinv output before the loss, least (V)", where, f"above {j_min.predicted:.2f}",
+                        f"{j_min.simulated:.3f}", "no trip", verdict(j_min.ok, fresh), run))
+    return rows
+
+
+def ramp_rows(table: dict, corners: list[dict], results: dict, sizing: Path | str) -> list[Row]:
+    """The pedestal after a stretched half (over the one after a normal half), bare and with the cascode,
+    each against the model at the run's own switch levels; the ceiling's stretched peak beside it."""
+    from . import sim_ramp
+    run, fresh = run_name(results, sizing)
+    by_name = {c["name"]: c for c in corners}
+    try:
+        sizes_ = sim_ramp.load(sizing)
+    except ValueError as error:
+        raise SecondError(f"{sizing}: {error}") from error
+    rows = []
+    for case_ in results["cases"]:
+        corner = by_name[case_["corner"]]
+        f = figure(case_, "f_mhz") * 1e6
+        try:
+            own = sim_ramp.operating_point(sizes_, corner, f, table, **sim_ramp.run_levels(case_))
+            predicted = sim_ramp.predicted(own, case_["variant"])
+            ok, band = sim_ramp.compare(sim_ramp.worst_pedestal(case_), predicted)
+        except (sim_ramp.RampError, KeyError) as error:
+            raise SecondError(f"{case_.get('corner')} {case_.get('variant')}: {error}") from error
+        where = f"{corner['name']}, {f / 1e6:g} MHz, {case_['variant']}, t_ov {figure(case_, 't_ov_ns'):g} ns"
+        rows.append(Row("pedestal after a stretched half (mV)", where, f"{predicted * 1e3:.1f}",
+                        f"{sim_ramp.worst_pedestal(case_):.1f}", f"{band:.1f} mV", verdict(ok, fresh), run))
+    return rows
+
+
 def compare(pick_, figures: dict, table: dict, corners: list[dict], sizing: Path | str,
             reference_path: Path | str = REFERENCE, tracking_path: Path | str = TRACKING,
-            tau_periods: float = 16.0, clk2f_power: float = 1e-6) -> list[Row]:
-    """Every second simulation's rows: the reference's runs, then the clk2f source's."""
-    from . import sim_reference, sim_tracking
+            tau_periods: float = 16.0, clk2f_power: float = 1e-6, cells_path: Path | str = CELLS,
+            link_path: Path | str = LINK, bench_delays: dict | None = None, deltas: dict | None = None,
+            hold_path: Path | str = HOLD, target: float = clk2f.TARGET, ramp_path: Path | str = RAMP) -> list[Row]:
+    """Every second simulation's rows: the reference's runs, the clk2f source's, the cell benches', the
+    link bench's on the stand-in."""
+    from . import sim_cells, sim_link, sim_reference, sim_tracking
     reference_results = load_checked(reference_path, sim_reference.read_results, sim_reference.ReferenceError)
     tracking_results = load_checked(tracking_path, sim_tracking.read_results, sim_tracking.TrackingError)
     rows = reference_rows(pick_, figures, table, corners, reference_results, sizing)
-    rows += tracking_rows(pick_, table, corners, tracking_results, sizing, tau_periods, clk2f_power)
+    rows += tracking_rows(pick_, table, corners, tracking_results, sizing, tau_periods, clk2f_power, target)
+    if bench_delays is None or deltas is None:
+        raise SecondError("the cell and link comparisons need delta per corner, with the bench's and the block's load")
+    try:
+        cells_data = sim_cells.read_results(cells_path)
+    except sim_cells.CellsError as error:
+        raise SecondError(f"{cells_path}: {error}") from error
+    rows += cells_rows(pick_, table, corners, cells_data, sizing, bench_delays)
+    rows += link_rows(pick_, table, corners, load_checked(link_path, sim_link.read_results, sim_link.LinkError),
+                      sizing, deltas)
+    from . import sim_hold
+    rows += hold_rows(pick_, load_checked(hold_path, sim_hold.read_results, sim_hold.HoldError), sizing)
+    from . import sim_ramp
+    rows += ramp_rows(table, corners, load_checked(ramp_path, sim_ramp.read_results, sim_ramp.RampError), sizing)
     return rows
 
 

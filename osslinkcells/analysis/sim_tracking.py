@@ -34,7 +34,6 @@ JOBS = 4                   # ngspice processes at once, at most
 T_STEP = 0.1e-9            # s: the largest time step
 GM_STAND_IN = 20e-9        # S: the stand-in's integrator
 START = 0.9                # a settled case starts at this fraction of the target I_c, from below
-TARGET = 0.70              # t_M / T the reference holds
 # Window k runs from (k + 0.8) T for one period and holds period k + 1's events: bpsk's
 # edges just after (k + 1) T and (k + 1.5) T, or a trip near (k + 1.2) T in place of the
 # edge a flip removes; no event falls near a window's edge.
@@ -363,7 +362,8 @@ def bench_sizes(path: Path | str) -> dict:
     found = sizes.load(path, needs={
         "block": (("switch", "reset"), ("c_units", "c_unit_w", "c_unit_l", "c_par_ff", "c_c_pf")),
         "reference": (("unit", "m1", "lim_copy", "lim_diode"),
-                      ("n_1", "n_s", "n_c", "c_s_units", "c_h_units", "c_p_units", "c_unit_w", "c_unit_l"))})
+                      ("n_1", "n_s", "n_c", "c_s_units", "c_h_units", "c_p_units", "c_unit_w", "c_unit_l",
+                       "t_m_over_t"))})
     block, reference = found["block"], found["reference"]
     for table, names in ((block, ("c_units",)), (reference, ("n_1", "n_s", "n_c", "c_s_units", "c_h_units", "c_p_units"))):
         for name in names:
@@ -480,10 +480,10 @@ def start_point(table, i_c: float) -> dict[str, float]:
 
 
 def target_current(found: dict, f: float, v_m: float = 0.5) -> float:
-    """I_c for t_M = TARGET T with C_tot of the kit's MIM formula and the estimate of C_par."""
+    """I_c for the sizing's t_M / T with C_tot of the kit's MIM formula and the estimate of C_par."""
     block = found["block"]
     c_tot = block["c_units"] * passives.mim().cap(block["c_unit_w"], block["c_unit_l"]) + block["c_par_ff"] * 1e-15
-    return c_tot * v_m / (TARGET / f)
+    return c_tot * v_m / (found["reference"]["t_m_over_t"] / f)
 
 
 def deck_figures(case: Case) -> list[str]:

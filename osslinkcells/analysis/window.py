@@ -54,6 +54,15 @@ def bounds(f_low: float, f_high: float, delta: float, t_r: float, t_d: float) ->
     return (0.5 + delta) / f_low + t_r, (1.0 - delta) / f_high - t_d
 
 
+def bounds_in_run(f_low: float, f_high: float, delta: float, t_r: float, t_d: float,
+                  t_clinv: float) -> tuple[float, float]:
+    """`bounds` with the link bench's V_M: a normal half flips nothing unless its ramp passes the in-run
+    level, which it reaches t_clinv after the DC trip, so the least t_M is t_clinv lower."""
+    _check("t_clinv", t_clinv)
+    lo, hi = bounds(f_low, f_high, delta, t_r, t_d)
+    return lo - t_clinv, hi
+
+
 def f_low(t_m: float, delta: float, t_r: float) -> float:
     """Predicted lowest error-free carrier: (1/2 + delta)/f + t_r = t_M solved for f."""
     if t_m <= t_r:
@@ -144,3 +153,14 @@ def clinv_fall(c: Clinv, i_lim: float, v_m: float, slope: float, c_out: float, v
             return t + dt * (v - vdd / 2) / (v - v_next)
         t, v = t + dt, v_next
     raise WindowError("clinv out did not reach vdd/2 within the integration")
+
+
+def v_m_in_run(c: Clinv, i_lim: float, v_m_dc: float, slope: float, c_out: float, vdd: float) -> float:
+    """The in-run V_M (V): the ramp's level when clinv out crosses vdd/2 falling on a ramp of `slope`
+    (V/s) rising through the DC trip v_m_dc, V_M + slope * clinv_fall."""
+    _check("V_M", v_m_dc)
+    if not v_m_dc < vdd:
+        raise WindowError(f"V_M = {v_m_dc} V must lie under vdd = {vdd} V")
+    if not c_out > 0:
+        raise WindowError(f"C_out = {c_out!r} F must be positive")
+    return v_m_dc + slope * clinv_fall(c, i_lim, v_m_dc, slope, c_out, vdd)

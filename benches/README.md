@@ -82,6 +82,10 @@ benches/link_post.py reads the run's record (link.txt) and prints
                  peak of every stretched half-cycle - V_M)
 
 on both ramps over the judged periods, V_M being the trip level of that very
-clinv in that very run: out_1 (out_2) when j_1 (j_2) crosses vdd/2 falling.
+clinv in that very run: out_1 (out_2) when j_1 (j_2) crosses vdd/2 falling,
+the median over the run. The arithmetic is written once, in
+osslinkcells/protocol.py (in_run_v_m, decision_margin, half_kind: a half
+longer than 0.75 of a period is stretched), and the hand analysis predicts the
+margin with the same functions; the clinv's DC trip stands beside it there.
 A record that cannot be read, or a clinv that never trips, prints nothing for
 the figure it voids: a void run fails its row, and never prints a default.

@@ -28,9 +28,13 @@ Modeling", 2006, section 3.7).
 The five parameters are fitted per model, L and corner to DC runs of the
 kit's models, one ngspice deck per corner of the block's corner list:
 
-- nfet_01v8_lvt and pfet_01v8_lvt, W = 1 um, one finger, at L = 0.35, 0.5,
-  1, 2 and 4 um; V_GS from 0 to vdd in 10 mV steps at V_DS = 0.05, 0.5 and
-  1.0 V, source and bulk on the rail.
+- nfet_01v8_lvt and pfet_01v8_lvt, one finger, at W = 0.42, 0.84, 1 and
+  2 um and L = 0.35, 0.5, 1, 2 and 4 um; V_GS from 0 to vdd in 10 mV steps at
+  V_DS = 0.05, 0.5 and 1.0 V, source and bulk on the rail. A device is taken
+  at its own drawn W: the kit bins its models in W as well as L, and near
+  threshold a 0.42 um nfet at L = 0.35 carries 1.7 (tt 27 C) to 3 (sf 0 C)
+  times the current per um of a 1 um one. Fitted at 1 um alone, the clinv's
+  trip read 12 to 33 mV high and V_GS(M_1) 25 mV high.
 - The fit is Levenberg-Marquardt on ln(I_D), with Marquardt's scaling and a
   forward-difference Jacobian. A parameter at its bound whose gradient points
   out of the region is held there for that step, so the others keep
@@ -196,7 +200,9 @@ A carrier at f is decoded without error while
 delta: the quantizer's duty error (the longer normal half is (1/2 + delta)/f,
 the shortest stretched half (1 - delta)/f); t_r: the time a ramp gains from
 its pedestal, C_tot V_ped / I_c; t_d: clinv, inverter, NOR and DFF set-up,
-from the ramp's crossing of V_M to ph_tr's fall. The frequency limits are read from
+from the ramp's crossing of V_M to ph_tr's fall. The least t_M is lowered by
+t_clinv, the clinv's own delay: on the link bench's definition a normal half
+flips nothing unless its ramp passes the in-run V_M (Decision margin, below). The frequency limits are read from
 the locked specification's rows f_low_mhz and f_high_mhz (and their stretch
 rows), never retyped. f_low and f_high are the same inequalities solved
 for f at the corner's t_M.
@@ -283,15 +289,81 @@ lag. The band detector is judged by the comparator current that resolves a
 flip's cusp: I = n U_T C vdd / (height duration) for 5 fF, the cusp passing
 the nearer threshold by h - |e| for 2 (h - |e|) / (A omega).
 
+## Ramp core: C_x, the cascode and the overlap
+
+C_x of the unit array from its drawn geometry: one row of one-finger units
+shares each drain between two gates, so N units have N/2 drain regions of
+the primitives' MID width; their area, field edge and gate edge take the
+kit's pfet junction values (cj, cjsw, cjswg with their grading and built-in
+voltage at the drain's reverse bias, read from the model files), plus each
+unit's gate-drain overlap, the switches' sources and the drain bar's wiring
+(an estimate). A cascode's y: vcas = vdd - V_SG(diode at I_b), y = vcas +
+V_SG(cascode at I_c) less its DIBL term; the ceiling is where the cascode
+leaves saturation. With the overlap, while the reset holds out at 0, x
+drains through the switch and y through the cascode, solved by backward
+Euler on the fitted devices; the pedestal is the excess over their rest
+levels left at release, over C_tot. In the window each half ramps t_ov less:
+the least t_ov on the low side and for the pedestal, the greatest on the high
+side.
+
+## Decision margin
+
+The margin is the link bench's own figure, and one function computes it for
+both (protocol.decision_margin): the least of V_M less every normal peak and
+every stretched peak less V_M, with V_M the in-run level, the ramp's value
+when its clinv's output falls through vdd/2 (protocol.in_run_v_m, the median
+over a run). The analysis predicts that level as the DC trip plus the ramp's
+slope times the clinv's delay from the DC trip to its output at vdd/2 (the
+integrated fall of the timing window), V_M(DC) + (I_c / C_tot) t_clinv, and
+prints the DC trip beside it. The normal peak is the one after a stretched
+half, pedestal included.
+
+## The hold
+
+The hold ramp is n_h source units (I_c / N_c each) into C_hold (MIM units
+plus its clinv's gates, the reset's junction and wiring, an estimate),
+emptied at every clk2f pulse. While the block decodes the longest time
+between pulses is the larger of a normal half, (1/2 + |delta|) T, and a
+stretched half's start to its ph_tr fall, t_M + t_d; its peak is I_h times
+that over C_hold. After the carrier's loss the last bpsk edge's ramp trips at
+t_M + t_d, its ph_tr fall is the last pulse, and the hold trips
+t_hold = C_hold V_M / I_h later. The relaxation without a carrier has halves
+tau ln((vdd - V_L)/(vdd - V_H)) (sin rising through the servo from V_L to
+V_H) and tau ln(V_H / V_L) (falling), tau = R_servo (C_c + C_sin). The pick's
+bounds: the peak at least 60 mV (the locked margin) under V_M, a trip within
+1 us of the loss (half the 2 us after which no ph_tr fall may come), and
+t_hold under half the shortest relaxation half, at every corner and 11 to
+21 MHz with the reference's I_c and t_M at f.
+
+## Range, area and the run count
+
+f_low and f_high per corner: the window margin at f (t_M from the reference
+at f, delta of 16 MHz, t_r and t_d recomputed at f), halved 12 times between
+16 MHz and the scan's ends, 5 and 40 MHz; an edge past an end is printed as
+past it. The same at ss and ff crossed with the capacitor corners.
+
+The area is an estimate: the generators draw each part at the committed
+sizes (the cells, C1 and C2's array, a row of the source units, a MIM unit
+of the reference, C_c in MIM squares of at most 30 um, the servo's
+res_xhigh_po in 20 um segments, a 0.42/0.35 pfet for each other device) and
+the block is their boxes' sum times 1.5 for wiring, wells and taps.
+
+The cells configuration's run count is a table of benches, each with its
+runs, microseconds a run and carrier frequency; a run's periods round up.
+Today's benches are read from their decks; the plan's are the benches the
+front end, the clk2f source, the reference and the hold need.
+
 ## Power
 
 The budget at tt 27 C, ff 100 C and fs 100 C, by part, each against its target:
 
 - ramp: vdd I_c while the ramp stays below its ceiling;
 - reference of scheme (c): vdd (I_1 + I_s + I_lim + 2 I_tail), at the solved point;
-- clk2f source: switching of C_ox W L of each gate its nets drive, each input
-  edge running its chain once and each event charging the pulse's load once
-  (bpsk 2 - p edges, ph_tr 2 p, 2 events a period; p = 0.5);
+- clk2f source and the hold: switching of C_ox W L of each gate its nets
+  drive, each input edge running its chain once and each event charging the
+  pulse's load once (bpsk 2 - p edges, ph_tr 2 p, 2 events a period;
+  p = 0.5), the pulse's load with the hold's reset and its latch's clock;
+  the hold ramp's vdd n_h I_c / N_c;
 - clinvs: vdd I_lim for the time each input is above V_M, from its trip to
   its reset: in stretched halves (T - t_M), on half the bits;
 - switching: C_net vdd^2 f_net for each toggling net, bpsk and bpsk_b at the
@@ -346,8 +418,16 @@ The pick follows the rules of the Design notes, section Sizing pick:
    least margin of 3 ns over 14 to 18 MHz and a positive one at 11 and 21 MHz,
    we keep the one whose reference draws least at tt 27 C; with none, the
    greatest margin.
+   Each candidate's margins are taken with every t_M scaled by s, the scale
+   at which, lo and hi of every corner at 16 MHz held, min(s t_M - lo) =
+   min(hi - s t_M) over the corners (by halving; s at least 0.60 / 0.70).
+   The chosen one is re-centred: the target becomes 0.70 s, the mirror is
+   sized again, and this is done twice, since t_r, t_d and t_clinv follow
+   the slope.
 4. The loop filter (N_t, C_h, C_P) over a grid: of those with zeta >= 0.5 and
    ripple <= 1 % at every corner and 11 to 21 MHz, the least worst settling.
+5. The hold (n_h, C_hold) over a grid: the fewest source units, then the
+   fewest MIM units, that meet its three bounds (The hold, above).
 
 Within each corner the ramp's switch levels are read at out = the normal
 peak (V_floor) and near the top (V_switch), the ceiling takes the source's

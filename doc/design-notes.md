@@ -28,7 +28,8 @@ every half-cycle whatever the phase (a flip lands on a whole period), so
 
     f_sw = 2f,   t_M = K * T/2   on any data,
 
-and K = 1.4 puts t_M at 0.70T. K stays a ratio of matched MIM units (C_par
+and K = 1.4 puts t_M at 0.70T (the pick then centres it in the window,
+Sizing pick, rule 4). K stays a ratio of matched MIM units (C_par
 included, design review, R5) times V_M/V over one supply. Where the pulses
 come from: clk2f source, below.
 
@@ -201,6 +202,78 @@ one MIM, so t_M / T holds over corners and carrier frequency.
   design needs a release threshold that does not follow vdd and an OTA that
   slews fast far from lock and stays weak near it.
 
+## Ramp core: the pedestal
+
+At each steering flip the charge held on the I_c source's drain node moves
+onto the capacitor just released from reset. After a stretched half that node
+sits near the stretched peak plus the switch's drop, and the released
+capacitor starts its normal half on a step, the pedestal.
+
+- The 66 source units in one row of shared drains put about 38 fF on x: 10 fF
+  of junction (the drawn geometry with the kit's junction values, within 5 %
+  of ngspice for one device with the drawn ad and pd), 0.5 fF of overlap,
+  1 fF of the switches, and 26 fF of the met1 drain bar along a 291 um row
+  (an estimate until extraction). Folding the row does not shorten the bar:
+  each row needs its own. The pedestal is 40 to 127 mV in the model, 60 to
+  80 mV in a schematic run.
+- A pfet cascode between the units' drains (y) and the switches (x), its
+  gate on vcas = vdd - V_SG of a 0.42/4 diode fed by four units and sunk by
+  a copy of the reference's OTA tail diode, leaves a few fF on x and holds
+  y. The array's V_SD is then the difference of two pfet V_SGs, which
+  tracks over corners; a diode to ground would stack two V_SGs that each
+  swing 0.15 to 0.62 V. Alone it brings the pedestal to 19 to 25 mV in the
+  schematic runs: at 1.0 V the stretched ramp reaches the cascode's knee at
+  several corners, y rises with x, and at the flip it drains onto the
+  released capacitor.
+- So the released capacitor's reset also stays on t_ov after its switch
+  closes (its gate through two 0.42/2 inverters from the steering signal):
+  during t_ov I_c and the charge on x and y drain to ground and x settles at
+  its floor, with time constants of a fraction of a ns (x) and 2 to 7 ns (y).
+  With the cascode and t_ov of at least 4 ns the pedestal is under 12 mV at
+  every corner in the model and in the schematic runs. The overlap alone
+  would need about 9 ns at the fastest corner, 17 ns at the slowest.
+- The cost: each ramp starts t_ov late, a fixed delay that the period does
+  not scale (4.4 to 8.4 ns over corners in an ngspice run of the chain),
+  taken off the window's high side at its greatest and off the low side at
+  its least; and the reset comes on up to 4.2 ns late, which adds to the
+  recovery. A delay whose current follows I_c would scale with the period;
+  we have not tried it.
+- At fs_0c and fs_100c the model puts the cascode's knee under V_M + 60 mV;
+  the schematic run at fs_100c reaches 0.655 V where the model's knee is
+  0.53 V (its cascode V_DSsat reads high). Open on the pending list.
+
+## The hold
+
+Without a carrier (vin held at 0) the Schmitt and its RC servo relax: sin
+climbs from V_L to V_H through the servo and falls back, halves of 3 to 6 us
+with a 10 MOhm servo on C_c. Each half is a hundred times t_M, so each would
+trip a ramp, strobe ph_tr and toggle data.
+
+- The hold ramp: n_h source units on vbias (I_c / N_c each) into MIM units of
+  C1's size, emptied by every clk2f pulse and judged by a clinv at the ramps'
+  threshold. It trips when clk2f is silent for longer than t_hold =
+  C_hold V_M / I_h.
+- With the merged clk2f source the longest quiet time while the block decodes
+  is not a normal half: a stretched half has no bpsk edge, and its pulse comes
+  from the ph_tr fall, t_M + t_d after the half began. So the hold ramp must
+  be slower than the ramps, not equal to them: its peak in normal operation
+  is (t_M + t_d) I_h / C_hold, and the pick holds it 60 mV under V_M.
+- Slow is cheap: two units into one MIM unit trip about 0.6 us after the
+  last pulse, and the hold draws 2 I_c / N_c, about 18 nA.
+- The hold needs memory. A pulse empties the hold ramp and would release C1
+  and C2 at every edge of the relaxation; the next ramp would then trip t_M
+  later. So a latch clocked by clk2f takes the hold's state at each pulse:
+  C1 and C2 stay in reset and ph_tr high while the hold ramp or the latch is
+  tripped, and the first short interval after the carrier returns clears it.
+- The reference must not follow the relaxation while held. Its clk2f would be
+  the relaxation's edges: it would lower I_c until t_hold passed the
+  relaxation's half, release, and then settle where every half trips (the
+  runaway state, 4 - 2p events a period with p = 0 here). So the hold also
+  gates clk2f off the reference and parks the OTA's output, leaving vbias on
+  C_P and the units' gates; I_c is then the carrier's when it returns. How
+  the OTA is parked (a switch in its output, or its tail gated) is the
+  reference cell's design, with the hold's benches.
+
 ## Sizing pick
 
 `python3 -m osslinkcells.analysis.pick` (`make analysis`) picks I_c, C, the
@@ -214,10 +287,25 @@ hand analysis report. The rules, in order:
 2. Input bias: the one of fixed, replica, rc_servo whose worst |delta| over
    the corners is least and draws no static current (the integrating servo
    needs an amplifier the library does not have; reported, not picked).
-3. I_lim and the clinv pfet width: the candidate with the greatest
-   worst-corner window margin at 16 MHz, with the recovery bound met at every
-   corner. N_1 makes I_1 = I_lim at tt 27 C.
-4. N_c / N_s centres t_M / T on 0.70 over the corners (half-way between the
-   least and the greatest), with N_c >= 50, so one unit of N_c moves t_M by
-   at most 2 %.
+3. I_lim and the clinv pfet width: of the candidates with the recovery bound
+   met at every corner, a least window margin of at least 3 ns over 14 to
+   18 MHz and a positive one at 11 and 21 MHz, the one whose reference draws
+   least. N_1 makes I_1 = I_lim at tt 27 C.
+4. N_c / N_s centres t_M / T over the corners (half-way between the least
+   and the greatest) on a target, with N_c >= 50, so one unit of N_c moves
+   t_M by at most 2 %. The target is the middle of the window at 16 MHz:
+   the scale of every corner's t_M that makes the least margin on the low
+   side equal the least on the high side, never under 0.60 of the period
+   for the ramp's own t_M (a margin kept against the clk2f source's runaway,
+   which an overshoot of I_c at power-up could enter). Rule 3 judges each
+   candidate with its t_M scaled so; the chosen one is then sized there. The
+   plan's 0.70 centred a window with neither the clinv's delay on the low
+   side nor the reset's overlap: on the link bench's in-run V_M a normal half
+   flips nothing until its ramp passes the DC trip by the clinv's delay, and
+   every ramp starts t_ov into its half (Ramp core: the pedestal), so the
+   ramp's own t_M belongs lower.
 5. The loop (N_t, C_h, C_P): Reference: loop and start-up, above.
+6. The hold (n_h, C_hold): the fewest source units, then the fewest MIM
+   units, whose ramp peaks at least 60 mV under V_M in normal operation,
+   trips within 1 us of the carrier's loss and within half the shortest
+   relaxation half, at every corner and 11 to 21 MHz (The hold, above).
