@@ -310,8 +310,12 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
     lines += ["## What the analysis predicts for each row", "",
               "Scheme (c), every locked row and stretch row; no mismatch (margin_mv's 40 seeds are not predicted).", ""]
     verdicts = [
-        ["bit_errors = 0 (every corner, 16 MHz, 400 mV)", "met" if min(r.margin for r in rows) > 0 else "not met",
-         f"least window margin {min(r.margin for r in rows) * 1e9:.2f} ns ({worst_m.corner}); the hold's peak at least"
+        ["bit_errors = 0 (every corner, 16 MHz, 400 mV)",
+         "met" if min(r.margin for r in rows) > 0 and min(r.margin_v for r in rows) > 0 else
+         "not met at " + ", ".join(r.corner for r in rows if r.margin <= 0 or r.margin_v <= 0),
+         f"least window margin {min(r.margin for r in rows) * 1e9:.2f} ns ({worst_m.corner}); least decision margin"
+         f" {min(r.margin_v for r in rows) * 1e3:.0f} mV ({min(rows, key=lambda r: r.margin_v).corner}: a stretched ramp"
+         " that stops under V_M never trips); the hold's peak at least"
          f" {min(r.margin for r in hold_rows_) * 1e3:.0f} mV under V_M"],
         ["f_low_mhz <= 14 (every corner)", "met" if least_margin(14e6) > 0 else "not met",
          f"window margin at 14 MHz at least {least_margin(14e6) * 1e9:.2f} ns; the edge {worst_low}"],
