@@ -147,7 +147,7 @@ Second round: the frequency-tracking bias
      - serious
      - x isolated from the unit array (a cascode or an equivalent); pedestal under 20 mV at every corner; C_x in the committed capacitance file.
      - The ramp core's bench: a normal half after a stretched one against the ramp model with the extracted C_x, within 10 %; the pedestal per corner.
-     - Open (osslinkcells:analysis:pedestal, osslinkcells:cells:ramp_core, osslinkcells:study:c_par).
+     - Answered in the analysis: C_x of the drawn array is about 38 fF (10 fF of junction within 5 % of ngspice for the drawn ad and pd, 26 fF of drain bar, an estimate), so without isolation the pedestal is 60 to 80 mV in schematic runs, and 20 to 24 mV even with the reset's overlap. The fix is a pfet cascode between the array and the switches, its gate from a diode fed by four units, together with the released capacitor's reset held 4 ns or more past its switch (two 0.42/2 inverters): 7 to 19 mV in the schematic runs at tt_27c, ss_0c, ff_100c and fs_100c (16 MHz; fs_100c also at 21 MHz), and the model's per corner in the hand analysis report, Decision margin (design notes, Ramp core: the pedestal). Open: the knee at fs corners (osslinkcells:analysis:ceiling), the overlap's fixed delay (osslinkcells:analysis:overlap_cost), the chain's bench (osslinkcells:cells:reset_chain), the ramp core (osslinkcells:cells:ramp_core) and the extracted C_x (osslinkcells:study:c_par).
    * - S2
      - At a flip's cusp the band detector's overdrive lasts 2h/(A*omega), 4.7 ns at 18 MHz and 400 mV; a missed cusp halves f_sw and every bit is lost.
      - serious
@@ -159,7 +159,7 @@ Second round: the frequency-tracking bias
      - serious
      - A hold: n_h source units into a MIM unit, emptied by every clk2f pulse and judged by a clinv, holds C1, C2 in reset and ph_tr high. With the merged clk2f source the longest quiet time in normal operation is t_M + t_d, so the hold ramp is slower than the ramps; a latch clocked by clk2f keeps it held between the relaxation's edges, and while held clk2f is gated off the reference so I_c stays the carrier's (design notes, The hold).
      - The hand analysis report, The hold (peak and trip per corner, 11 to 21 MHz) and Second simulations (sim_hold: the trip after the last pulse and the peak, tt_27c, ss_0c, ff_100c). Block bench of carrier loss and return.
-     - Sized in the analysis: two units into one MIM unit trip 0.5 to 0.7 us after the loss, their peak at least 270 mV under V_M. The trip agrees with its schematic run within 15 % at the runs' corners listed in the report; the peak misses (the reset's kick, osslinkcells:analysis:hold_peak). Open: the cell with its latch and the reference's gating (osslinkcells:cells:hold), the block bench (osslinkcells:block:carrier_loss).
+     - Sized in the analysis: one unit into one MIM unit; its peak at least 330 mV under V_M in normal operation (the hand analysis report, The hold). The trip agrees with its schematic run within 15 % at tt_27c, ss_0c and ff_100c; the peak misses (the reset's kick, osslinkcells:analysis:hold_peak). Open: the cell with its latch and the reference's gating (osslinkcells:cells:hold), the block bench (osslinkcells:block:carrier_loss).
    * - S4
      - A 100 us supply ramp at eleven corners and under the start-up fault passes the cells configuration's budget about fourfold.
      - serious
@@ -183,7 +183,7 @@ Second round: the frequency-tracking bias
      - serious
      - The analysis predicts V_M within 10 mV and delta within 0.01 of the cell benches at every corner, and the margin on the bench's definition.
      - The analysis's V_M, delta and margin against the clinv, schmitt and link benches at one corner each.
-     - Answered in the analysis: the device fit is made at each drawn width (the kit bins its models in W; the 1 um fit put V_M 12 to 33 mV high), V_M is within 10 mV of the clinv bench at every corner, delta with the Schmitt's delays within 0.01 of the schmitt bench at every corner, and the margin on the link bench's definition within 10 mV of the link bench on a stand-in with an ideal I_c at tt_27c, ss_0c and sf_0c (the hand analysis report, Second simulations; the runs it names). Open: the in-run level's model at ff_100c (osslinkcells:analysis:v_m_in_run).
+     - Answered in the analysis: the device fit is made at each drawn width (the kit bins its models in W; the 1 um fit put V_M 12 to 33 mV high), V_M is within 10 mV of the clinv bench at every corner, delta with the Schmitt's delays within 0.01 of the schmitt bench at every corner, and the margin on the link bench's definition within 10 mV of the link bench on a stand-in with an ideal I_c at tt_27c and sf_0c, 16 mV off at ss_0c (a listed miss; the hand analysis report, Second simulations; the runs it names). Open: that miss (osslinkcells:analysis:second_misses) and the in-run level's model at ff_100c (osslinkcells:analysis:v_m_in_run). The margin the analysis predicts for the block itself is 89 mV at tt_27c and negative at fs_0c and fs_100c, where the model's stretched ramp stops at the cascode's knee (osslinkcells:analysis:ceiling).
    * - S8
      - Two definitions of V_M: the in-run level and the DC trip give 149 or 92 mV of margin on one run.
      - serious

@@ -157,13 +157,14 @@ data, and the reference sees 2f.
 
 - Outside that window the event rate follows the data. With t_M > T the
   stretched halves do not trip and a period holds 2 - p events (p flips a
-  period): on data with p > 0.6 (alternating bits) I_c settles low enough to
-  keep t_M > T, the stuck state. With t_M < T/2 every half trips and a period
-  holds 4 - 2p events: on data with p < 0.6 I_c settles high enough to keep
-  t_M < T/2, the runaway.
+  period): on data with p > 2 - 2 x (x the t_M / T the reference holds at two
+  events a period; 0.8 at the picked 0.60) I_c settles low enough to keep
+  t_M > T, the stuck state. With t_M < T/2 every half trips and a period
+  holds 4 - 2p events: on data with p under the same bound I_c settles high
+  enough to keep t_M < T/2, the runaway.
 - So the reference starts from zero current and approaches its value from
   below (the runaway must never be entered), and the block needs a run of
-  equal bits (or any data with p < 0.6) at power-up to leave the stuck state:
+  equal bits (or any data with p under that bound) at power-up to leave the stuck state:
   the alternating preamble alone holds it.
 - The band detector (two comparators on sin at the Schmitt's trip points) was
   the other candidate. A flip's cusp passes its threshold by h - |e| for a few
@@ -258,8 +259,8 @@ trip a ramp, strobe ph_tr and toggle data.
   from the ph_tr fall, t_M + t_d after the half began. So the hold ramp must
   be slower than the ramps, not equal to them: its peak in normal operation
   is (t_M + t_d) I_h / C_hold, and the pick holds it 60 mV under V_M.
-- Slow is cheap: two units into one MIM unit trip about 0.6 us after the
-  last pulse, and the hold draws 2 I_c / N_c, about 18 nA.
+- Slow is cheap: one unit into one MIM unit trips about 0.6 us after the
+  last pulse, and the hold draws I_c / N_c, about 12 nA at tt 27 C.
 - The hold needs memory. A pulse empties the hold ramp and would release C1
   and C2 at every edge of the relaxation; the next ramp would then trip t_M
   later. So a latch clocked by clk2f takes the hold's state at each pulse:
