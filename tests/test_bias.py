@@ -210,12 +210,13 @@ def bench_v_m(corners):
 
 
 def test_bench_case_is_of_the_drawn_clinv(bench_v_m):
+    """The case's devices are the drawn clinv's; its I_lim is its own (the model is run at it): the bench at
+    the committed I_lim is the second simulation's (design/second/cells.toml)."""
     from osslinkcells import sizes as sizing
     clinv = sizing.load()["clinv"]
     sizes, _ = bench_v_m
     for name in ("n", "p", "lim"):
         assert sizes[name] == [clinv[name].w, clinv[name].l], f"the bench case is of another {name}: rerun the bench"
-    assert sizes["i_lim_na"] == clinv["i_lim_na"]
 
 
 def test_v_m_within_10_mv_of_the_clinv_bench_at_every_corner(table, corners, bench_v_m):
