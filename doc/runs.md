@@ -21,6 +21,12 @@ Command: `git clone /work/main ci-main && cd ci-main && HOME=$(mktemp -d) bash .
 | 55eba72 | 845 s | 865 passed in 131.5 s | 129 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
 | ec0d729 | 729 s | 865 passed in 121.9 s | 110 s, SIGNOFF PASS (5 cells) | 0 s, SIGNOFF OPEN |
 | 0a5935d | 685 s | 867 passed in 87.5 s | 101 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
+| 36f7def | 948 s | 1189 passed in 250.9 s | 137 s, SIGNOFF PASS (5 cells) | 1 s, SIGNOFF OPEN |
+
+At 36f7def signoff/primitives.toml took 492 s (SIGNOFF PASS). The pick of the
+hand analysis part 2 moved I_lim to 300 nA, so the clinv bench now runs there.
+The test suite's time grew by the second simulations' own tests, several of
+which run ngspice.
 
 At 55eba72 signoff/primitives.toml took 500 s (SIGNOFF PASS). The clinv bench
 now runs at I_lim = 150 nA, the scheme (c) pick: V_M 0.365 (sf_100c) to
@@ -102,6 +108,22 @@ sqrt(l*w*mult) and mult defaults to 1.
   and 3.95 mV.
 
 ## make analysis
+
+On a clean clone of d145683: `python3 -m osslinkcells.analysis.fit` and then
+`python3 -m osslinkcells.analysis.pick` (the make target's steps without its
+`install`) took 1351 s together, run beside a CI run. The fit rewrote
+design/device_fit.csv identically, the pick design/sizing.toml identically;
+the report differed only in the commit it names.
+
+## Second simulations of the hand analysis, at c162cfc and f6a751f
+
+`make second`'s six commands, the first two at once (four ngspice each), then
+the other four at once (two each): sim_reference and sim_tracking about 7 min
+together, sim_cells, sim_link, sim_hold and sim_ramp about 4 min together.
+Their results are design/second/*.toml; the report's Second simulations
+section names each run.
+
+## Earlier make analysis
 
 `make analysis` at commit 227ecdb: 3 min 20 s wall (the device fit, 11
 ngspice decks at 4 at once, about 16 s; the Schmitt at 11 corners and 4
