@@ -330,7 +330,7 @@ def write(path: Path, pick_, found: dict, generator: str) -> None:
         ["area_um2 <= 10,000", "met (estimate)" if area <= 10_000 else "not met (estimate)", f"{area:.0f} um2 (Area)"],
         ["stretch: f_low <= 11, f_high >= 21 (every corner)", "met" if min(least_margin(11e6), least_margin(21e6)) > 0 else "not met",
          f"least window margin {least_margin(11e6) * 1e9:.2f} ns at 11 MHz, {least_margin(21e6) * 1e9:.2f} ns at 21 MHz"],
-        ["stretch: margin >= 60 mV at every corner", "met" if min(r.margin_v for r in rows) >= 0.06 else "not met",
+        ["margin_mv_corners >= 60 (every corner, no mismatch)", "met" if min(r.margin_v for r in rows) >= 0.06 else "not met",
          f"least {min(r.margin_v for r in rows) * 1e3:.0f} mV ({min(rows, key=lambda r: r.margin_v).corner})"],
         ["stretch: power <= 2 uW", "met" if total_tt <= 2e-6 else f"not met by {(total_tt - 2e-6) * 1e6:.2f} uW",
          f"{total_tt * 1e6:.2f} uW at tt 27 C"],

@@ -590,7 +590,7 @@ Scheme (c), every locked row and stretch row; no mismatch (margin_mv's 40 seeds 
 | power_uw <= 10 (tt 27 C) | met | 3.77 uW |
 | area_um2 <= 10,000 | met (estimate) | 8016 um2 (Area) |
 | stretch: f_low <= 11, f_high >= 21 (every corner) | met | least window margin 14.05 ns at 11 MHz, 1.22 ns at 21 MHz |
-| stretch: margin >= 60 mV at every corner | not met | least -86 mV (fs_100c) |
+| margin_mv_corners >= 60 (every corner, no mismatch) | not met | least -86 mV (fs_100c) |
 | stretch: power <= 2 uW | not met by 1.77 uW | 3.77 uW at tt 27 C |
 
 Per corner (16 MHz and 400 mV where the row says nothing else). f_low and f_high: the window searched from 16 MHz down to 5 MHz and up to 40 MHz, t_M from the reference at f, delta of 16 MHz, t_r and t_d recomputed at f; t_M, the clinv's delay and its recovery all follow the period, so only the gates' fixed delays close the window.

@@ -64,7 +64,8 @@ Verilog model will.
 - The quantizer: the Schmitt inverts (bpsk is high while sin is low), so
   bpsk_b is in phase with sin. C1 (out_1) is charged while bpsk is high, C2
   (out_2) while bpsk is low.
-- The decision: ph_tr idles high and falls t_M into a stretched half; the DFF
+- The decision: ph_tr idles high and falls t_M + t_d into a stretched half
+  (t_M is the ramp's own time to the clinv's DC trip); the DFF
   samples bpsk_b on that falling edge, so data is the level of bpsk_b during
   the stretched half, which is the new bit. data changes only on bit changes.
 - Latency: the new bit is captured t_M - T/2 + t_d into its period, before
